@@ -1,0 +1,39 @@
+# Glacol: benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= column_full
+CORNER ?= tt
+
+.PHONY: column bench stim unit signoff test clean
+
+# main job: the sixteen-row walk at the typical corner
+column:
+	signoff sim signoff/glacol.toml column_full --corner tt
+
+# one bench at one corner while designing
+bench:
+	signoff sim signoff/glacol.toml $(BENCH) --corner $(CORNER)
+
+# input walks of the column benches (generated, committed)
+stim:
+	$(PYTHON) benches/stimulus.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+* Glacol control: row decoder, mode logic, idle holds and sense timer
+
+* one word-line driver
+* Each row is a PMOS passing X(i) while YB(j) is low and two NMOS holding it low otherwise.
+* The XB pull-down keeps a row of a selected YB group at VSS while its X is low, where the PMOS alone would leave it near |Vtp|.
+.subckt wldrv WL X XB YB VDD VSS
+xp WL YB X VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xny WL YB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xnx WL XB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends wldrv
+
+.subckt ctrl A0 A1 A2 A3 WLEN OP0 OP1 DIN RANGE STB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR WLRB SAE RD T1 TST TSTB T1B CLON CLONB
++ HRD HRDB HT HTB TEN TENB RNG RNGB WBHB WBL WSHB WSL VBN VBP VDD VSS
+
+* address complements
+xia0 A0B A0 VDD VSS sg13g2_inv_1
+xia1 A1B A1 VDD VSS sg13g2_inv_1
+xia2 A2B A2 VDD VSS sg13g2_inv_1
+xia3 A3B A3 VDD VSS sg13g2_inv_1
+
+* column predecode A1 A0, gated by WLEN
+* XB is active low and drives the row pull-downs, X is the strong active-high source of the row PMOS.
+xpx0 XB0 WLEN A1B A0B VDD VSS sg13g2_nand3_1
+xpx1 XB1 WLEN A1B A0 VDD VSS sg13g2_nand3_1
+xpx2 XB2 WLEN A1 A0B VDD VSS sg13g2_nand3_1
+xpx3 XB3 WLEN A1 A0 VDD VSS sg13g2_nand3_1
+* X drivers: each feeds one selected row (about 75 fF) through its row PMOS
+xxp0 X0 XB0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xxn0 X0 XB0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xxp1 X1 XB1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xxn1 X1 XB1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xxp2 X2 XB2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xxn2 X2 XB2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xxp3 X3 XB3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xxn3 X3 XB3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* row predecode A3 A2, static
+xpy0 YB0 A3B A2B VDD VSS sg13g2_nand2_1
+xpy1 YB1 A3B A2 VDD VSS sg13g2_nand2_1
+xpy2 YB2 A3 A2B VDD VSS sg13g2_nand2_1
+xpy3 YB3 A3 A2 VDD VSS sg13g2_nand2_1
+
+* word-line drivers, WL(4j+i) = X(i) & !YB(j)
+xwl0 WL0 X0 XB0 YB0 VDD VSS wldrv
+xwl1 WL1 X1 XB1 YB0 VDD VSS wldrv
+xwl2 WL2 X2 XB2 YB0 VDD VSS wldrv
+xwl3 WL3 X3 XB3 YB0 VDD VSS wldrv
+xwl4 WL4 X0 XB0 YB1 VDD VSS wldrv
+xwl5 WL5 X1 XB1 YB1 VDD VSS wldrv
+xwl6 WL6 X2 XB2 YB1 VDD VSS wldrv
+xwl7 WL7 X3 XB3 YB1 VDD VSS wldrv
+xwl8 WL8 X0 XB0 YB2 VDD VSS wldrv
+xwl9 WL9 X1 XB1 YB2 VDD VSS wldrv
+xwl10 WL10 X2 XB2 YB2 VDD VSS wldrv
+xwl11 WL11 X3 XB3 YB2 VDD VSS wldrv
+xwl12 WL12 X0 XB0 YB3 VDD VSS wldrv
+xwl13 WL13 X1 XB1 YB3 VDD VSS wldrv
+xwl14 WL14 X2 XB2 YB3 VDD VSS wldrv
+xwl15 WL15 X3 XB3 YB3 VDD VSS wldrv
+
+* mode decode
+xiop0 OP0B OP0 VDD VSS sg13g2_inv_1
+xtstb TSTB OP1 VDD VSS sg13g2_inv_1
+xtst TST TSTB VDD VSS sg13g2_inv_1
+xrd RD OP0 OP1 VDD VSS sg13g2_nor2_1
+xt1b T1B OP1 OP0B VDD VSS sg13g2_nand2_1
+xt1 T1 T1B VDD VSS sg13g2_inv_1
+xwrb WRB TSTB OP0 VDD VSS sg13g2_nand2_1
+xwr WR WRB VDD VSS sg13g2_inv_1
+xrngb RNGB RANGE VDD VSS sg13g2_inv_1
+xrng RNG RNGB VDD VSS sg13g2_inv_1
+
+* reference word line
+xwlrb WLRB RNG WLEN RD VDD VSS sg13g2_o21ai_1
+xwlr WLR WLRB VDD VSS sg13g2_inv_2
+
+* idle holds and enables
+xclonb CLONB RD WLEN VDD VSS sg13g2_nand2_1
+xclon CLON CLONB VDD VSS sg13g2_inv_1
+xhrd HRD OP0 OP1 WLEN VDD VSS sg13g2_nor3_1
+xhrdb HRDB HRD VDD VSS sg13g2_inv_1
+xht HT TSTB WLEN VDD VSS sg13g2_nor2_1
+xhtb HTB HT VDD VSS sg13g2_inv_1
+xtenb TENB TST WLEN VDD VSS sg13g2_nand2_1
+xten TEN TENB VDD VSS sg13g2_inv_1
+
+* write driver controls
+xidin DINB DIN VDD VSS sg13g2_inv_1
+xwbhb WBHB WR WLEN DIN VDD VSS sg13g2_nand3_1
+xwbl WBL WLEN DIN WRB VDD VSS sg13g2_a21oi_1
+xwshb WSHB WR WLEN DINB VDD VSS sg13g2_nand3_1
+xwslb WSLB WR WSHB RD VDD VSS sg13g2_a21oi_1
+xwsl WSL WSLB VDD VSS sg13g2_inv_1
+
+* sense timer
+* RAMP is held at VDD while CLON is low and is discharged by VBN copies while CLON is high.
+* The delay is C*(VDD - trip)/I, and a higher VDD raises both the trip and the swing, so it moves
+* only about 20 % over the corners.
+xtpre RAMP CLON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xtsw RAMP CLON TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* low-power range, 5 uA
+xtlp TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* fast range adds 20 uA
+xtfs TAIL RNG TAILF VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xtfc TAILF VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+* 200 fF for 25 ns at 5 uA over about 0.6 V of swing
+xtc RAMP VSS cap_cmim w=11.5u l=11.5u
+xtinv FIRE RAMP VDD VSS sg13g2_inv_1
+xsaeb SAEB TST STB FIRE VDD VSS sg13g2_a21oi_1
+xsae SAE SAEB VDD VSS sg13g2_inv_2
+
+.ends ctrl

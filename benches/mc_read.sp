@@ -1,0 +1,22 @@
+* mc_read: junction and device mismatch, P and AP read in both ranges
+.param mtj_mc=1
+.include analog/refcells.sp
+.include analog/glacol.sp
+.include benches/drive.inc
+.include benches/stim/mc_read.inc
+
+vdd vdd 0 {vdd}
+ibias vdd ib 5u
+xdut a0 a1 a2 a3 wlen op0 op1 din range stb q ib vdd 0 glacol ap2=1
+xload qb q vdrv 0 sg13g2_buf_1
+
+.option method=gear reltol=1e-4
+.tran 100p 230n 0 100p
+.control
+save v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.sn) v(xdut.vsn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.sn) v(xdut.vsn)
+.endc
+.end

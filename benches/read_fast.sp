@@ -1,0 +1,21 @@
+* read_fast: fast-range access after idle and after each state
+.include analog/refcells.sp
+.include analog/glacol.sp
+.include benches/drive.inc
+.include benches/stim/read_fast.inc
+
+vdd vdd 0 {vdd}
+ibias vdd ib 5u
+xdut a0 a1 a2 a3 wlen op0 op1 din range stb q ib vdd 0 glacol ap2=1
+xload qb q vdrv 0 sg13g2_buf_1
+
+.option method=gear reltol=1e-4
+.tran 50p 1160n 0 50p
+.control
+save v(vdd) v(wlen) v(q)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vdd) v(wlen) v(q)
+.endc
+.end
