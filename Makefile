@@ -6,10 +6,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: column bench stim unit signoff test clean
+.PHONY: setup column bench stim unit signoff test clean
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -c 'import pytest'
 
 # main job: the sixteen-row walk at the typical corner
-column:
+column: setup
 	signoff sim signoff/glacol.toml column_full --corner tt
 
 # one bench at one corner while designing
@@ -20,7 +25,7 @@ bench:
 stim:
 	$(PYTHON) benches/stimulus.py
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -1,5 +1,20 @@
 * Glacol control: row decoder, mode logic, idle holds and sense timer
 
+* column driver
+* XB is active low and drives the row pull-downs, X is the strong active-high source of the row PMOS.
+.subckt xdrv X XB EN P Q VDD VSS
+* NAND3 on the WLEN path, three times the kit cell's pull-down
+xn1 XB EN n1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xn2 n1 P n2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xn3 n2 Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xp1 XB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xp2 XB P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xp3 XB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* feeds one selected row (about 75 fF) through its row PMOS
+xp X XB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xn X XB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+.ends xdrv
+
 * one word-line driver
 * Each row is a PMOS passing X(i) while YB(j) is low and two NMOS holding it low otherwise.
 * The XB pull-down keeps a row of a selected YB group at VSS while its X is low, where the PMOS alone would leave it near |Vtp|.
@@ -20,20 +35,10 @@ xia2 A2B A2 VDD VSS sg13g2_inv_1
 xia3 A3B A3 VDD VSS sg13g2_inv_1
 
 * column predecode A1 A0, gated by WLEN
-* XB is active low and drives the row pull-downs, X is the strong active-high source of the row PMOS.
-xpx0 XB0 WLEN A1B A0B VDD VSS sg13g2_nand3_1
-xpx1 XB1 WLEN A1B A0 VDD VSS sg13g2_nand3_1
-xpx2 XB2 WLEN A1 A0B VDD VSS sg13g2_nand3_1
-xpx3 XB3 WLEN A1 A0 VDD VSS sg13g2_nand3_1
-* X drivers: each feeds one selected row (about 75 fF) through its row PMOS
-xxp0 X0 XB0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-xxn0 X0 XB0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xxp1 X1 XB1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-xxn1 X1 XB1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xxp2 X2 XB2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-xxn2 X2 XB2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xxp3 X3 XB3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-xxn3 X3 XB3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xpx0 X0 XB0 WLEN A1B A0B VDD VSS xdrv
+xpx1 X1 XB1 WLEN A1B A0 VDD VSS xdrv
+xpx2 X2 XB2 WLEN A1 A0B VDD VSS xdrv
+xpx3 X3 XB3 WLEN A1 A0 VDD VSS xdrv
 
 * row predecode A3 A2, static
 xpy0 YB0 A3B A2B VDD VSS sg13g2_nand2_1
@@ -97,15 +102,21 @@ xwsl WSL WSLB VDD VSS sg13g2_inv_1
 * RAMP is held at VDD while CLON is low and is discharged by VBN copies while CLON is high.
 * The delay is C*(VDD - trip)/I, and a higher VDD raises both the trip and the swing, so it moves
 * only about 20 % over the corners.
+* The copies are never switched, so they draw 1.25 uA (6.25 uA in the fast range) through the
+* precharge device at idle. Switching them on and off moved their channel charge onto VBN, which
+* the analog blocks share, by well over 100 mV.
 xtpre RAMP CLON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xtsw RAMP CLON TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* low-power range, 5 uA
-xtlp TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-* fast range adds 20 uA
-xtfs TAIL RNG TAILF VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xtfc TAILF VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-* 200 fF for 25 ns at 5 uA over about 0.6 V of swing
-xtc RAMP VSS cap_cmim w=11.5u l=11.5u
+* low-power range, 1.25 uA from four unit copies in series, because a single narrow copy
+* moved 13 % over the corners
+xtlp1 RAMP VBN TL1 VSS sg13_lv_nmos w=2u l=2u ng=1
+xtlp2 TL1 VBN TL2 VSS sg13_lv_nmos w=2u l=2u ng=1
+xtlp3 TL2 VBN TL3 VSS sg13_lv_nmos w=2u l=2u ng=1
+xtlp4 TL3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* fast range adds one unit copy, 5 uA
+xtfs RAMP RNG TAILF VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xtfc TAILF VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* 41 fF for 25 ns at 1.25 uA over about 0.55 V of swing
+xtc RAMP VSS cap_cmim w=5.2u l=5.2u
 xtinv FIRE RAMP VDD VSS sg13g2_inv_1
 xsaeb SAEB TST STB FIRE VDD VSS sg13g2_a21oi_1
 xsae SAE SAEB VDD VSS sg13g2_inv_2

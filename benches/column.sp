@@ -1,4 +1,5 @@
 * column: one row written, two read in both ranges, both tests, in three columns
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

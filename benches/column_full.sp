@@ -1,4 +1,5 @@
 * column_full: sixteen rows written, read in both ranges and tested, in three columns
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

@@ -1,5 +1,6 @@
 * mc_read: junction and device mismatch, P and AP read in both ranges
 .param mtj_mc=1
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

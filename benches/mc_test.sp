@@ -1,6 +1,7 @@
 * mc_test: mismatch, both tests on a clean column and with each short on row 0
 .param mtj_mc=1
 .param rsup=1e12 rgnd=1e12
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

@@ -1,4 +1,5 @@
 * peak: junction current through idle, mode and range changes, clean and with each short
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

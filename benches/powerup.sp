@@ -1,4 +1,5 @@
 * powerup: supply ramp from 0 in 2 us, then the first read in each range and each test
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

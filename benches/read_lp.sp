@@ -1,4 +1,5 @@
 * read_lp: low-power-range access after idle and after each state
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

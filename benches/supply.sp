@@ -1,4 +1,5 @@
 * supply: a read every microsecond in each range, IBIAS included
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc

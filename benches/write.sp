@@ -1,4 +1,5 @@
 * write: P to AP in a 20 ns pulse on row 3, then the same row driven towards P
+.include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
 .include benches/drive.inc
