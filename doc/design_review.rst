@@ -4,7 +4,7 @@ Glacol design review
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added two cases.
 Each finding is listed with its failing case, its severity, the fix and the bench that covers it. A
 bench marked "not run yet" exists as a deck but has not produced a figure, because the column does not
-simulate until the bias block and both conveyors are in.
+simulate until both conveyors are in.
 
 .. list-table::
    :header-rows: 1

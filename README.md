@@ -48,8 +48,8 @@ OP, DIN and RANGE change only while WLEN is low and at least 20 ns before it ris
 
 ## Results
 
-No row of the specification is met yet. The column does not simulate as a whole, because the bias block
-and both current conveyors are not in analog/ yet, so every transistor row stands open in
+No row of the specification is met yet. The column does not simulate as a whole, because both current
+conveyors are not in analog/ yet, so every transistor row stands open in
 signoff/pending with its reason. No figure below comes from a run yet.
 
 | row | limit | figure | source |
