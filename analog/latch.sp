@@ -16,13 +16,13 @@ xselt1 st1 t1b src VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * input pairs, side a high gives Q = 1
 * The read pair is never deselected. In test SN is equalized to VSN, which floats up with the
 * reference cells off, so this pair carries little current and no differential.
-xreada pa SN src VDD sg13_lv_pmos w=12u l=0.2u ng=6
-xreadb pb VSN src VDD sg13_lv_pmos w=12u l=0.2u ng=6
-xtest2a pa TN st2 VDD sg13_lv_pmos w=12u l=0.2u ng=6
-xtest2b pb VTN st2 VDD sg13_lv_pmos w=12u l=0.2u ng=6
+xreada pa SN src VDD sg13_lv_pmos w=8u l=0.2u ng=4
+xreadb pb VSN src VDD sg13_lv_pmos w=8u l=0.2u ng=4
+xtest2a pa TN st2 VDD sg13_lv_pmos w=8u l=0.2u ng=4
+xtest2b pb VTN st2 VDD sg13_lv_pmos w=8u l=0.2u ng=4
 * Test 1 swaps the inputs
-xtest1a pa VTN st1 VDD sg13_lv_pmos w=12u l=0.2u ng=6
-xtest1b pb TN st1 VDD sg13_lv_pmos w=12u l=0.2u ng=6
+xtest1a pa VTN st1 VDD sg13_lv_pmos w=8u l=0.2u ng=4
+xtest1b pb TN st1 VDD sg13_lv_pmos w=8u l=0.2u ng=4
 
 * regeneration
 xcpa outa outb pa VDD sg13_lv_pmos w=2u l=0.13u

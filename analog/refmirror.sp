@@ -21,7 +21,8 @@ xmain3 x3 VSN VDD VDD sg13_lv_pmos w=6u l=1u
 xcasc3 SN vcp x3 VDD sg13_lv_pmos w=8u l=0.5u
 
 * SN equalizer
+* It carries the output unit's current between reads, so the NMOS is wide for VSN near 0.45 V at 1.08 V
 xclon clon CLONB VDD VSS sg13g2_inv_1
-xeqn SN CLONB VSN VSS sg13_lv_nmos w=4u l=0.13u
+xeqn SN CLONB VSN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xeqp SN clon VSN VDD sg13_lv_pmos w=4u l=0.13u
 .ends refmirror

@@ -13,12 +13,12 @@ xload qb q vdrv 0 sg13g2_buf_1
 .option method=gear reltol=1e-4
 .tran 50p 120n 0 50p
 .control
-save v(wlen) v(xdut.xc3.xj.d) v(xdut.xc3.xj.imon)
+save v(vdd) v(wlen) v(xdut.xc3.xj.d) v(xdut.xc3.xj.imon)
 run
 let half = v(vdd)[0]/2
 meas tran p2ap_ua max v(xdut.xc3.xj.imon) from=35n to=76n
 meas tran switched when v(xdut.xc3.xj.d)=0.5 rise=1
-meas tran enable when v(wlen)=half rise=1
+meas tran enable when v(wlen)=$&half rise=1
 if switched > enable
   let t_switch_ns = (switched - enable)*1e9
   echo "t_switch_ns = $&t_switch_ns"
