@@ -23,8 +23,11 @@ cup iup 0 1p
 bdn 0 idn i = (-v(imon) > {ic*1e6}) && ({ap} + v(d) > 0.5) ? 1m : -v(idn)/200
 cdn idn 0 1p
 
-* state, kept at the nearest rail unless an integrator has run out
-bst 0 d i = 1m*((v(iup) > {tsw*1e9} ? 1 : v(idn) > {tsw*1e9} ? 0 : {ap} + v(d) > 0.5 ? 1 : 0) - {ap} - v(d))
+* state, completed towards the nearer rail once an integrator has run out
+* Outside the switching band the node carries no current but its leak, so the operating point
+* always starts at ap, never at the other stable state.
+bst 0 d i = v(iup) > {tsw*1e9} ? 1m*(1 - {ap} - v(d)) : v(idn) > {tsw*1e9} ? -1m*({ap} + v(d)) :
++ ({ap} + v(d) > 0.001) && ({ap} + v(d) < 0.999) ? 1m*(({ap} + v(d) > 0.5 ? 1 : 0) - {ap} - v(d)) : 0
 cst d 0 1p
 rst d 0 1e12
 .ends mtj

@@ -15,3 +15,13 @@ Cell listed as a leaf block
 The cell holds the junction bench model, which the configuration brings in through its SPICE include,
 and the sign-off run refused the cell's schematic because it has no subcircuit mtj of its own. The
 cell is now included by the decks like refcells and the top, and only the transistor blocks are listed.
+
+Reference AP cell read as P
+---------------------------
+
+The junction model's state node had two stable states at the operating point, and the solver settled
+the AP reference cell in P, so both references carried 19.4 uA and every fast read came out P once SN
+had settled. The keeper now acts only inside the switching band, and outside it the state node carries
+nothing but its leak, so the operating point always starts at the instance's ap value. Found with a
+hand run of the mc_read walk at tt on the schematic (AP reference 11.2 uA afterwards, SN 1.03 V for AP
+and 0.21 V for P at the fast-range strobe).
