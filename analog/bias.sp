@@ -16,7 +16,11 @@ xmc VBP IBIAS nc VSS sg13_lv_nmos w=2u l=1u
 xdp VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u
 
 * ladder feed, one PMOS unit (5 uA)
-xmp VBLT VBP VDD VDD sg13_lv_pmos w=4u l=2u
+* Its gate is filtered (400 ns), because the test amplifiers' tails kick VBP by about 20 mV
+* when TST rises and every tap would follow for 50 ns.
+xrf VBP vbpf VSS rppd w=0.5u l=385u
+xcf vbpf VDD cap_cmim w=36u l=36u
+xmp VBLT vbpf VDD VDD sg13_lv_pmos w=4u l=2u
 
 * ladder, eight 10 kOhm units of 0.05 V
 xr8 VBLT t7 VSS rppd w=0.5u l=19.43u
@@ -28,5 +32,11 @@ xr3 t3 VR1 VSS rppd w=0.5u l=19.43u
 xr2 VR1 t1 VSS rppd w=0.5u l=19.43u
 xr1 t1 VSS VSS rppd w=0.5u l=19.43u
 xrs VR2 VSLT VSS rppd w=2u l=0.5u
+
+
+* decoupling
+* The mode switches kick the shared gates and taps, which are 20 to 60 kOhm nodes.
+xcbn VBN VSS cap_cmim w=26u l=26u
+xcbp VBP VDD cap_cmim w=26u l=26u
 
 .ends bias

@@ -1,43 +1,65 @@
-* Glacol SL conveyor: regulated NMOS sink with a regulated-cascode copy, presets and ITH
+* Glacol SL conveyor: regulated NMOS sink with a regulated-cascode copy, and ITH
 
-.subckt conv_sl SL TN VSLT VTN TST TSTB T1 T1B HT HTB TEN TENB VBN VBP VDD VSS
+.subckt conv_sl SL TN VSLT TST TSTB T1B TEN TENB VBN VBP VDD VSS
 
-* enable: amplifier tails switched, sink gate and copy cascode parked at VSS
-xsen vt TSTB VDD VDD sg13_lv_pmos w=4u l=0.13u
-xsf f TSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* enable: amplifier tails switched at their drains, copy cascode parked at VSS
 xsk k TSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* Outside test the sink's gate waits at its standing level on a quarter-size diode, so the
+* amplifier has only a small step to make when TST rises.
+xpsrc fp VBP VDD VDD sg13_lv_pmos w=1u l=2u
+xpdio fp fp VSS VSS sg13_lv_nmos w=6u l=2u
+xsf f TSTB fp VSS sg13_lv_nmos w=1u l=0.13u
 
 * SL sink and its copy, moderate inversion for 0.2 V of headroom, area for 1.5 % copy sigma
 xmd SL f VSS VSS sg13_lv_nmos w=24u l=2u
 xmc dc f VSS VSS sg13_lv_nmos w=24u l=2u
 
-* standing load, 2 uA into SL and a matched one into the copy
-* It keeps the sink conducting with no cell current, so SL stays regulated while the
-* word line is low.
+* standing load, 5 uA into SL and a matched one into the copy, both only in test
+* It keeps the sink conducting with no cell current and lifts SL from VSS after a read or a write.
 xsss ss TSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
-xrs1 ss SL VSS rppd w=0.5u l=972u
-xrs2 VDD dc VSS rppd w=0.5u l=972u
+xrs1 ss SL VSS rppd w=0.5u l=385u
+xscs cs TSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrs2 cs dc VSS rppd w=0.5u l=385u
 
 * copy cascode
 xcc TN k dc VSS sg13_lv_nmos w=10u l=0.3u
 
 * SL amplifier: f = A (SL - VSLT)
-xt1 s1 VBP vt VDD sg13_lv_pmos w=8u l=2u
+* Tails switched at the drain, so turning them on kicks VBP through an overlap only
+xt1 vt1 VBP VDD VDD sg13_lv_pmos w=16u l=2u
+xsen1 s1 TSTB vt1 VDD sg13_lv_pmos w=2u l=0.13u
 xi1p d1 SL s1 VDD sg13_lv_pmos w=8u l=1u
 xi1n f VSLT s1 VDD sg13_lv_pmos w=8u l=1u
-xl1d d1 d1 VSS VSS sg13_lv_nmos w=2u l=4u
-xl1o f d1 VSS VSS sg13_lv_nmos w=2u l=4u
+xl1d d1 d1 foot VSS sg13_lv_nmos w=2u l=4u
+xl1o f d1 foot VSS sg13_lv_nmos w=2u l=4u
+
+* Miller compensation across the sink, nulling resistance near 1/gm of the sink at its standing current
+* Switched with TST, so SL is not slowed after a read or a write. Outside test the far plate
+* waits at VSLT, so it lifts SL towards VSLT when a test starts and costs the tap no charge.
+xcm f cm cap_cmim w=32u l=32u
+xrz cm cz VSS rppd w=0.5u l=20u
+xswz cz TST SL VSS sg13_lv_nmos w=4u l=0.13u
+xpz cz TSTB VSLT VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* matched network on the copy, so TN sees the cell current while the loop settles
+xcmc f cmc cap_cmim w=32u l=32u
+xrzc cmc czc VSS rppd w=0.5u l=20u
+xswzc czc TST dc VSS sg13_lv_nmos w=4u l=0.13u
+xpzc czc TSTB VSLT VSS sg13_lv_nmos w=0.5u l=0.13u
+xcd dc VSS cap_cmim w=8u l=8u
 
 * cascode amplifier: k = A (SL - dc)
-xt2 s2 VBP vt VDD sg13_lv_pmos w=4u l=2u
+xt2 vt2 VBP VDD VDD sg13_lv_pmos w=4u l=2u
+xsen2 s2 TSTB vt2 VDD sg13_lv_pmos w=2u l=0.13u
 xi2p d2 SL s2 VDD sg13_lv_pmos w=4u l=1u
 xi2n k dc s2 VDD sg13_lv_pmos w=4u l=1u
-xl2d d2 d2 VSS VSS sg13_lv_nmos w=2u l=4u
-xl2o k d2 VSS VSS sg13_lv_nmos w=2u l=4u
+xl2d d2 d2 foot VSS sg13_lv_nmos w=2u l=4u
+xl2o k d2 foot VSS sg13_lv_nmos w=2u l=4u
 
-* test idle presets from the ladder taps
-xpsl SL HT VSLT VSS sg13_lv_nmos w=1u l=0.13u
-xptn TN HT VTN VSS sg13_lv_nmos w=1u l=0.13u
+* Footer of both amplifiers' loads. With the tails off and the footer open no path is left
+* from the parked gates to VSS.
+xfoot foot TST VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * ITH, 2 uA into TN in Test 1 and out of TN in Test 2, both only while TEN
 xth1 n1 VBP VDD VDD sg13_lv_pmos w=1.6u l=2u

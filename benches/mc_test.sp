@@ -17,7 +17,7 @@ rdefect_sup xdut.xc0.nx vdd {rsup}
 rdefect_gnd xdut.xc0.nx 0 {rgnd}
 
 .option method=gear reltol=1e-4
-.tran 100p 315n 0 200p
+.tran 100p 315n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,6 +6,7 @@ DIR defaults to $SIGNOFF_DIR. Every figure goes to stdout as "name = value".
 """
 
 import argparse
+import bisect
 import json
 import math
 import os
@@ -140,18 +141,70 @@ def judge(walk, folder, access=False, margin=False):
     return figures, times, (min(margins) if margins else None), problems
 
 
-def peak(folder, files):
-    """Largest junction current magnitude, in uA, over every imon vector of the files."""
+# A read or test window runs from WLEN's rise to 2 ns after its fall starts. At ss_cold the word
+# line is below 10 % of VDD 1.0 ns after that, and the next WLEN rises at least 11 ns after it.
+CLOSE_NS = 2.0
+ROWS = 16
+
+
+def windows(walk):
+    """(start, stop, label) of every read and test in the walk, once each, in seconds."""
+    found = {}
+    for check in walk["checks"]:
+        if check["kind"].startswith(("read", "test")):
+            span = (check["rise_ns"] * 1e-9, (check["sample_ns"] + CLOSE_NS) * 1e-9)
+            found.setdefault(span, check["label"])
+    if not found:
+        raise MeasureError("the walk has no read or test to judge the junction current in")
+    return [(start, stop, label) for (start, stop), label in sorted(found.items())]
+
+
+def monitors(walk):
+    """Junction current vectors that each waveform file must hold: every cell and both references."""
+    wanted = {}
+    for column in walk["columns"].values():
+        prefix = column["prefix"]
+        names = [f"{prefix}.xc{row}.xj.imon" for row in range(ROWS)]
+        names += [f"{prefix}.xref.xp.xj.imon", f"{prefix}.xref.xa.xj.imon"]
+        wanted.setdefault(column["file"], set()).update(names)
+    return wanted
+
+
+def window_peak(time, values, start, stop):
+    """Largest magnitude of a sampled signal over [start, stop] and its time, the ends interpolated."""
+    first, last = bisect.bisect_left(time, start), bisect.bisect_right(time, stop)
+    best = max(((abs(values[index]), time[index]) for index in range(first, last)),
+               key=lambda pair: pair[0], default=(-1.0, start))
+    for edge, later in ((start, first), (stop, last)):
+        if 0 < later < len(time):
+            share = (edge - time[later - 1]) / (time[later] - time[later - 1])
+            level = abs(values[later - 1] + share * (values[later] - values[later - 1]))
+            if level > best[0]:
+                best = (level, edge)
+    return best
+
+
+def peak(walk, folder):
+    """Largest junction current magnitude in uA inside any read or test, with where it was."""
+    spans = windows(walk)
     largest = None
-    for file in files:
+    for file, wanted in sorted(monitors(walk).items()):
         waves = load_waves(pathlib.Path(folder) / file)
-        monitors = [name for name in waves if name.endswith("imon")]
-        if not monitors:
-            raise MeasureError(f"{file}: no junction current (imon) vectors")
-        for name in monitors:
-            top = max(abs(value) for value in waves[name])
-            largest = top if largest is None else max(largest, top)
-    return largest
+        names = sorted(name for name in waves if name.endswith("imon"))
+        if missing := sorted(wanted - set(names)):
+            raise MeasureError(f"{file}: no junction current vector {', '.join(missing)}")
+        time = waves["time"]
+        for start, stop, label in spans:
+            if start < time[0] or stop > time[-1]:
+                raise MeasureError(f"{file}: {label} lies outside the run")
+            for name in names:
+                level, at = window_peak(time, waves[name], start, stop)
+                if largest is None or level > largest[0]:
+                    largest = (level, label, name, at)
+    if largest is None:
+        raise MeasureError("the walk names no waveform file")
+    level, label, name, at = largest
+    return level, f"{label}, {name} at {at * 1e9:.3f} ns"
 
 
 def main(argv=None):
@@ -161,15 +214,17 @@ def main(argv=None):
     parser.add_argument("--access", action="store_true", help="print access_ns for each read")
     parser.add_argument("--strict", action="store_true", help="fail on any wrong or untimed read")
     parser.add_argument("--margin", action="store_true", help="print the worst signed margin in mV")
-    parser.add_argument("--peak", nargs="*", metavar="FILE", help="print imax_ua over these files")
+    parser.add_argument("--peak", action="store_true", help="print imax_ua over the reads and tests")
     args = parser.parse_args(argv)
     try:
         if not args.dir:
             raise MeasureError("no waveform folder: give --dir or set SIGNOFF_DIR")
         walk = json.loads(pathlib.Path(args.walk).read_text())
         figures, times, worst, problems = judge(walk, args.dir, args.access, args.margin)
-        if args.peak is not None:
-            print(f"imax_ua = {peak(args.dir, args.peak or ['wave.txt']):.4g}")
+        if args.peak:
+            level, where = peak(walk, args.dir)
+            print(f"imax_ua = {level:.4g}")
+            print(f"peak: {where}")
     except (MeasureError, OSError, ValueError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -205,18 +205,22 @@ def mc_test():
 
 
 def peak():
-    """Reads and tests in the orders that stress the idle holds."""
+    """Reads and tests in the orders that stress the idle holds, on row 5 where the shorts sit."""
     walk = Walk("peak", columns=THREE_COLUMNS)
     clean = {"q_clean": 0, "q_sup": None, "q_gnd": None}
+    # a short flags its column in its own test only, and the other test's answer is not defined
+    flags = {1: {"q_clean": 0, "q_sup": 1, "q_gnd": None}, 2: {"q_clean": 0, "q_sup": None, "q_gnd": 1}}
     walk.idle(50)
     walk.read(5, 1, clean, "read after power-up")
     walk.idle(1000)
     walk.read(5, 1, clean, "read after 1 us idle")
-    walk.test(5, 1, clean, "test 1 after a read")
+    walk.test(5, 1, flags[1], "test 1 after a read")
+    walk.test(5, 1, flags[1], "test 1 after a test 1")
     walk.read(5, 1, clean, "read after a test")
-    walk.test(5, 2, clean, "test 2 after a read")
+    walk.test(5, 2, flags[2], "test 2 after a read")
+    walk.test(5, 2, flags[2], "test 2 after a test 2")
     walk.write(2, 0)
-    walk.test(5, 1, clean, "test after a write")
+    walk.test(5, 1, flags[1], "test after a write")
     walk.write(2, 0)
     walk.read(5, 0, clean, "read after a write")
     walk.read(5, 1, clean, "read after a range change")

@@ -10,6 +10,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import stimulus  # noqa: E402
+from test_stimulus import operations  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -149,14 +151,73 @@ def test_figures_follow_their_columns(tmp_path):
     assert figures == {"errors": 0, "errors_50k": 1}
 
 
-@pytest.mark.parametrize("order", [(20.0, -27.0), (-27.0, 20.0)])
-def test_peak_takes_largest_magnitude(tmp_path, order):
-    write_waves(tmp_path / "wave.txt", {
-        "vdd": lambda t: VDD,
-        "x1.imon": lambda t: order[0] if 5e-9 < t < 6e-9 else 1.0,
-        "x2.imon": lambda t: order[1] if 7e-9 < t < 8e-9 else 1.0,
-    }, stop=10e-9)
-    assert measure.peak(tmp_path, ["wave.txt"]) == pytest.approx(27.0)
+MONITORS = [f"xdut.xc{row}.xj.imon" for row in range(16)] + ["xdut.xref.xp.xj.imon", "xdut.xref.xa.xj.imon"]
+
+
+def write_currents(path, spikes, leave_out=(), stop=100e-9):
+    """Every junction at 1 uA but for spikes (vector, from ns, to ns, uA)."""
+    def current(name):
+        def level(t):
+            return next((uA for vector, start, end, uA in spikes if vector == name and start <= t * 1e9 < end), 1.0)
+        return level
+    signals = {"vdd": lambda t: VDD, "wlen": lambda t: 0.0, "q": lambda t: 0.0}
+    signals |= {name: current(name) for name in MONITORS if name not in leave_out}
+    write_waves(path, signals, stop=stop)
+
+
+def selftest_check(rise, sample, kind="test1"):
+    return dict(read_check(rise, sample, 0, kind=kind), label=f"{kind} at {rise}")
+
+
+@pytest.mark.parametrize("write_at", [4.0, 30.0])
+def test_peak_skips_a_write_before_or_after_the_read(tmp_path, write_at):
+    # read window 10 to 24 ns, a 51 uA write outside it and 22 uA inside on a reference cell
+    write_currents(tmp_path / "wave.txt", [("xdut.xc2.xj.imon", write_at, write_at + 3, 51.0),
+                                           ("xdut.xref.xp.xj.imon", 15.0, 16.0, -22.0)])
+    level, where = measure.peak(walk([read_check(10.0, 22.0, 0)]), tmp_path)
+    assert level == pytest.approx(22.0, rel=1e-6)
+    assert where == "read at 10.0, xdut.xref.xp.xj.imon at 15.000 ns"
+
+
+def test_peak_counts_a_test_window(tmp_path):
+    write_currents(tmp_path / "wave.txt", [("xdut.xc2.xj.imon", 30.0, 33.0, 51.0),
+                                           ("xdut.xc5.xj.imon", 15.0, 16.0, 22.0),
+                                           ("xdut.xc9.xj.imon", 70.0, 71.0, -27.0)])
+    checks = [read_check(10.0, 22.0, 0), selftest_check(40.0, 85.0)]
+    level, where = measure.peak(walk(checks), tmp_path)
+    assert level == pytest.approx(27.0, rel=1e-6) and where.startswith("test1 at 40.0, xdut.xc9.xj.imon")
+
+
+def test_peak_window_runs_from_wlen_rise_to_the_word_line_close(tmp_path):
+    # read 10 to 22 ns: 40 uA just before the rise and 35 uA after the close are out, 25 uA at 23 ns is in
+    write_currents(tmp_path / "wave.txt", [("xdut.xc1.xj.imon", 9.0, 9.6, 40.0),
+                                           ("xdut.xc1.xj.imon", 22.5, 23.5, 25.0),
+                                           ("xdut.xc1.xj.imon", 24.5, 30.0, 35.0)])
+    level, _ = measure.peak(walk([read_check(10.0, 22.0, 0)]), tmp_path)
+    assert level == pytest.approx(25.0, rel=1e-6)
+
+
+def test_peak_prints_the_figure_and_where(tmp_path, capsys):
+    write_currents(tmp_path / "wave.txt", [("xdut.xc2.xj.imon", 30.0, 33.0, 51.0),
+                                           ("xdut.xc5.xj.imon", 15.0, 16.0, 22.0)])
+    path = _walk_file(tmp_path, [read_check(10.0, 22.0, 0)])
+    assert measure.main([str(path), "--dir", str(tmp_path), "--peak"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "imax_ua = 22" in lines
+    assert "peak: read at 10.0, xdut.xc5.xj.imon at 15.000 ns" in lines
+
+
+@pytest.mark.parametrize("fault", ["no walk", "garbled walk", "no window", "no monitor", "garbled waves"])
+def test_peak_fails_on_broken_inputs(tmp_path, fault):
+    write_currents(tmp_path / "wave.txt", [], leave_out=["xdut.xc7.xj.imon"] if fault == "no monitor" else [])
+    path = _walk_file(tmp_path, [] if fault == "no window" else [read_check(10.0, 22.0, 0)])
+    if fault == "no walk":
+        path.unlink()
+    if fault == "garbled walk":
+        path.write_text('{"columns": {"q": ')
+    if fault == "garbled waves":
+        shutil.copy(CASES / "wave_garbled.txt", tmp_path / "wave.txt")
+    assert measure.main([str(path), "--dir", str(tmp_path), "--peak"]) == 2
 
 
 @pytest.mark.parametrize("case", ["wave_garbled.txt", "wave_no_header.txt", "wave_short_row.txt", "absent.txt"])
@@ -178,3 +239,24 @@ def test_no_folder_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     path = _walk_file(tmp_path, [read_check(10.0, 21.0, 0)])
     assert measure.main([str(path)]) == 2
+
+
+def test_peak_windows_hold_every_read_and_test_of_the_walk_and_no_write():
+    walk = stimulus.peak()
+    spans = measure.windows(walk.expectations())
+    ops = operations(walk)
+    judged = [(rise, fall) for rise, fall, kind, _ in ops if kind != "write"]
+    assert [(start * 1e9, stop * 1e9) for start, stop, _ in spans] == \
+        [pytest.approx((rise, fall + measure.CLOSE_NS)) for rise, fall in judged]
+    for rise, fall, kind, _ in ops:
+        if kind == "write":
+            assert not any(start * 1e9 <= fall + measure.CLOSE_NS and rise <= stop * 1e9 for start, stop, _ in spans)
+
+
+def test_peak_deck_writes_every_monitor():
+    walk = json.loads((ROOT / "benches" / "stim" / "peak.json").read_text())
+    deck = (ROOT / "benches" / "peak.sp").read_text().lower()
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata wave.txt"))
+    for file, names in measure.monitors(walk).items():
+        assert file == "wave.txt"
+        assert all(f"v({name})" in written.split() for name in names)

@@ -55,3 +55,69 @@ def test_committed_walks_are_current(tmp_path):
     for made in sorted(tmp_path.iterdir()):
         committed = ROOT / "benches" / "stim" / made.name
         assert committed.exists() and committed.read_text() == made.read_text(), made.name
+
+
+def level(walk, pin, t):
+    return [v for time, v in walk.points[pin] if time <= t][-1]
+
+
+def operations(walk):
+    """(rise, fall, kind, range) of every WLEN pulse, kind as in the checks or 'write'."""
+    names = {0: "read", 1: "write", 2: "test1", 3: "test2"}
+    found = []
+    for rise, fall in zip(*wlen_windows(walk)):
+        kind = names[level(walk, "op1", rise) * 2 + level(walk, "op0", rise)]
+        found.append((rise, fall, kind, level(walk, "range", rise)))
+    return found
+
+
+def test_peak_walk_keeps_its_orders():
+    walk = stimulus.peak()
+    ops = operations(walk)
+    labels = {check["rise_ns"]: check["label"] for check in walk.checks}
+    sequence = [labels.get(round(rise, 3), kind) for rise, _, kind, _ in ops]
+    assert sequence == ["read after power-up", "read after 1 us idle", "test 1 after a read", "test 1 after a test 1",
+                        "read after a test", "test 2 after a read", "test 2 after a test 2", "write",
+                        "test after a write", "write", "read after a write", "read after a range change"]
+    previous = {"test 1 after a read": "read", "test 1 after a test 1": "test1", "read after a test": "test1",
+                "test 2 after a read": "read", "test 2 after a test 2": "test2", "test after a write": "write",
+                "read after a write": "write", "read after a range change": "read"}
+    for (_, fall, kind, range_), (rise, _, _, now_range), label in zip(ops, ops[1:], sequence[1:]):
+        if label in previous:
+            assert kind == previous[label], label
+            # right after: the shortest gap the pins' rules allow
+            assert rise - fall <= stimulus.IDLE_NS + stimulus.EDGE_NS + stimulus.HOLD_NS + 1e-9, label
+        if label == "read after 1 us idle":
+            assert rise - fall >= 1000.0
+        if label == "read after a range change":
+            assert range_ != now_range
+    assert sequence[2:4] == ["test 1 after a read", "test 1 after a test 1"]
+    assert [kind for _, _, kind, _ in ops[2:4]] == ["test1", "test1"]
+    assert [kind for _, _, kind, _ in ops[5:7]] == ["test2", "test2"]
+
+
+def test_peak_walk_expects_each_short_in_its_own_test():
+    walk = stimulus.peak()
+    expected = {"read_fast": {"q_clean": 0}, "read_lp": {"q_clean": 0},
+                "test1": {"q_clean": 0, "q_sup": 1}, "test2": {"q_clean": 0, "q_gnd": 1}}
+    by_operation = {}
+    for check in walk.checks:
+        assert check["row"] == 5
+        by_operation.setdefault((check["rise_ns"], check["kind"]), {})[check["column"]] = check["expect"]
+    assert len(by_operation) == 10
+    for (_, kind), columns in by_operation.items():
+        assert columns == expected[kind], kind
+
+
+def stop_ns(deck):
+    for line in deck.read_text().splitlines():
+        if line.lower().startswith(".tran"):
+            value = line.split()[2].lower()
+            return float(value[:-1]) * {"n": 1.0, "u": 1e3}[value[-1]]
+    raise AssertionError(f"{deck.name} has no .tran")
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+def test_decks_run_to_the_end_of_their_walks(name):
+    walk = stimulus.WALKS[name]()
+    assert stop_ns(ROOT / "benches" / f"{name}.sp") >= walk.t - 1e-9

@@ -1,0 +1,117 @@
+* conveyor_loop: BL and SL conveyor loop gain at the test operating points
+.include analog/cell.sp
+.include analog/refcells.sp
+.include analog/glacol.sp
+
+.param wl=0 op0=0 rsup=1e12 cbl=1e-21 cg=1e-21 csl=1e-21 cf=1e-21
+vdd vdd 0 {vdd}
+ibias vdd ib 5u
+
+* pins through kit buffers: row 0, Test 1 (op0 0) or Test 2 (op0 1), word line on or off
+vlo lo 0 0
+vhi hi 0 {vdd}
+vwl wlsrc 0 {wl*vdd}
+vop0 op0src 0 {op0*vdd}
+xba0 a0 lo vdd 0 sg13g2_buf_1
+xba1 a1 lo vdd 0 sg13g2_buf_1
+xba2 a2 lo vdd 0 sg13g2_buf_1
+xba3 a3 lo vdd 0 sg13g2_buf_1
+xbwlen wlen wlsrc vdd 0 sg13g2_buf_1
+xbop0 op0 op0src vdd 0 sg13g2_buf_1
+xbop1 op1 hi vdd 0 sg13g2_buf_1
+xbdin din lo vdd 0 sg13g2_buf_1
+xbrange range hi vdd 0 sg13g2_buf_1
+xbstb stb lo vdd 0 sg13g2_buf_1
+xdut a0 a1 a2 a3 wlen op0 op1 din range stb q ib vdd 0 glacol
+xload qb q vdd 0 sg13g2_buf_1
+
+* 200 kOhm supply short on an unselected row: it takes most of the BL standing current at idle
+rdefect_sup xdut.xc5.nx vdd {rsup}
+
+* Each half of a loop is measured with the other end held by AC through 1 F, which leaves the
+* operating point alone; the loop gain is the product of the two halves.
+cinjbl xdut.bl injbl {cbl}
+vinjbl injbl 0 dc 0 ac 1
+cinjg xdut.xcbl.g injg {cg}
+vinjg injg 0 dc 0 ac 1
+cinjsl xdut.sl injsl {csl}
+vinjsl injsl 0 dc 0 ac 1
+cinjf xdut.xcsl.f injf {cf}
+vinjf injf 0 dc 0 ac 1
+
+.option method=gear reltol=1e-4
+.control
+let pm_bl = 360
+let pm_sl = 360
+let crossed = 0
+* states: word line off and on in Test 1, the same in Test 2, and Test 1 idle with the short
+compose state_wl values 0 1 0 1 0
+compose state_op0 values 0 0 1 1 0
+compose state_rsup values 1e12 1e12 1e12 1e12 200k
+foreach state 0 1 2 3 4
+  let wlv = state_wl[$state]
+  let opv = state_op0[$state]
+  let rsv = state_rsup[$state]
+  alterparam wl = $&wlv
+  alterparam op0 = $&opv
+  alterparam rsup = $&rsv
+
+  * BL loop
+  alterparam cbl = 1
+  alterparam cg = 1e-21
+  reset
+  ac dec 20 10k 10g
+  set first = $curplot
+  let half1 = v(xdut.xcbl.g)
+  alterparam cbl = 1e-21
+  alterparam cg = 1
+  reset
+  ac dec 20 10k 10g
+  let loop = -{$first}.half1 * v(xdut.bl)
+  let mag = abs(loop)
+  let ph = 180 / pi * cph(loop)
+  let fc = -1
+  meas ac fc when mag=1 fall=1
+  if fc > 0
+    meas ac phc find ph at=$&fc
+    let pm = 180 + phc - 360*floor((180 + phc + 180)/360)
+    echo "state $state bl: crossover $&fc Hz, margin $&pm deg"
+    if pm < pm_bl
+      let pm_bl = pm
+    end
+    let crossed = crossed + 1
+  end
+
+  * SL loop
+  alterparam cg = 1e-21
+  alterparam csl = 1
+  reset
+  ac dec 20 10k 10g
+  set first = $curplot
+  let half1 = v(xdut.xcsl.f)
+  alterparam csl = 1e-21
+  alterparam cf = 1
+  reset
+  ac dec 20 10k 10g
+  let loop = -{$first}.half1 * v(xdut.sl)
+  let mag = abs(loop)
+  let ph = 180 / pi * cph(loop)
+  let fc = -1
+  meas ac fc when mag=1 fall=1
+  if fc > 0
+    meas ac phc find ph at=$&fc
+    let pm = 180 + phc - 360*floor((180 + phc + 180)/360)
+    echo "state $state sl: crossover $&fc Hz, margin $&pm deg"
+    if pm < pm_sl
+      let pm_sl = pm
+    end
+    let crossed = crossed + 1
+  end
+  alterparam cf = 1e-21
+end
+if crossed = 10
+  echo "pm_bl_deg = $&pm_bl"
+  echo "pm_sl_deg = $&pm_sl"
+end
+.endc
+.end
