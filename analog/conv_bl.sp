@@ -1,6 +1,6 @@
 * Glacol BL conveyor: regulated PMOS source with a regulated-cascode copy into TN
 
-.subckt conv_bl BL TN VBLT TST TSTB VBN VBP VDD VSS
+.subckt conv_bl BL TN VBLT TST TSTB HT VBN VBP VDD VSS
 
 * enable: driver and copy headers, amplifier tails switched at their drains, copy cascode parked at VSS
 xhd sd TSTB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
@@ -42,6 +42,14 @@ xcc2 c VSS cap_cmim w=8u l=8u
 xbss bs TST BL VSS sg13_lv_nmos w=1u l=0.13u
 xrs1 bs VSS VSS rppd w=0.5u l=86u
 xrs2 c VSS VSS rppd w=0.5u l=86u
+
+* dummy cell, about a P cell's 17 uA, on BL and the copy while the word line is low in test
+* The driver then carries nearly the same current across both word-line edges, so BL does not
+* overshoot when a cell turns off, which it could only undo through the standing load.
+xdl dl HT BL VSS sg13_lv_nmos w=2u l=0.13u
+xrdl dl VSS VSS rppd w=0.5u l=45u
+xdlc dlc HT c VSS sg13_lv_nmos w=2u l=0.13u
+xrdlc dlc VSS VSS rppd w=0.5u l=45u
 
 * copy cascode; NMOS because a PMOS gate would have to sit below VSS with its source at 0.4 V
 * Wide, so its gate stays below the amplifier's ceiling with TN high at ss_cold.

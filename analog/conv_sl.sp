@@ -1,6 +1,6 @@
 * Glacol SL conveyor: regulated NMOS sink with a regulated-cascode copy, and ITH
 
-.subckt conv_sl SL TN VSLT TST TSTB T1B TEN TENB VBN VBP VDD VSS
+.subckt conv_sl SL TN VSLT TST TSTB HTB T1B TEN TENB VBN VBP VDD VSS
 
 * enable: amplifier tails switched at their drains, copy cascode parked at VSS
 xsk k TSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -22,6 +22,12 @@ xrs1 ss SL VSS rppd w=0.5u l=385u
 xscs cs TSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xrs2 cs dc VSS rppd w=0.5u l=385u
 
+* dummy cell, about a P cell's 17 uA, into SL and the copy while the word line is low in test
+xds ds HTB VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrds ds SL VSS rppd w=0.5u l=111u
+xdsc dsc HTB VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrdsc dsc dc VSS rppd w=0.5u l=111u
+
 * copy cascode
 xcc TN k dc VSS sg13_lv_nmos w=10u l=0.3u
 
@@ -38,13 +44,13 @@ xl1o f d1 foot VSS sg13_lv_nmos w=2u l=4u
 * Switched with TST, so SL is not slowed after a read or a write. Outside test the far plate
 * waits at VSLT, so it lifts SL towards VSLT when a test starts and costs the tap no charge.
 xcm f cm cap_cmim w=32u l=32u
-xrz cm cz VSS rppd w=0.5u l=20u
+xrz cm cz VSS rppd w=0.5u l=12u
 xswz cz TST SL VSS sg13_lv_nmos w=4u l=0.13u
 xpz cz TSTB VSLT VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * matched network on the copy, so TN sees the cell current while the loop settles
 xcmc f cmc cap_cmim w=32u l=32u
-xrzc cmc czc VSS rppd w=0.5u l=20u
+xrzc cmc czc VSS rppd w=0.5u l=12u
 xswzc czc TST dc VSS sg13_lv_nmos w=4u l=0.13u
 xpzc czc TSTB VSLT VSS sg13_lv_nmos w=0.5u l=0.13u
 xcd dc VSS cap_cmim w=8u l=8u

@@ -26,7 +26,7 @@ xnx WL XB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .subckt ctrl A0 A1 A2 A3 WLEN OP0 OP1 DIN RANGE STB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR WLRB SAE RD T1 TST TSTB T1B CLON CLONB
-+ HRD HRDB TEN TENB RNG RNGB WBHB WBL WSHB WSL VBN VBP VDD VSS
++ HRD HRDB HT HTB TEN TENB RNG RNGB WBHB WBL WSHB WSL VBN VBP VDD VSS
 
 * address complements
 xia0 A0B A0 VDD VSS sg13g2_inv_1
@@ -85,6 +85,8 @@ xclonb CLONB RD WLEN VDD VSS sg13g2_nand2_1
 xclon CLON CLONB VDD VSS sg13g2_inv_1
 xhrd HRD OP0 OP1 WLEN VDD VSS sg13g2_nor3_1
 xhrdb HRDB HRD VDD VSS sg13g2_inv_1
+xht HT TSTB WLEN VDD VSS sg13g2_nor2_1
+xhtb HTB HT VDD VSS sg13g2_inv_1
 xtenb TENB TST WLEN VDD VSS sg13g2_nand2_1
 xten TEN TENB VDD VSS sg13g2_inv_1
 

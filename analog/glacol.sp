@@ -26,7 +26,7 @@ xref blrp blra wlr VSS refcells
 xbias IBIAS vbn vbp vr1 vr2 vblt vslt vtn VDD VSS bias
 xctl A0 A1 A2 A3 WLEN OP0 OP1 DIN RANGE STB
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ten tenb rng rngb
++ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb
 + wbhb wbl wshb wsl vbn vbp VDD VSS ctrl
 
 * read path
@@ -35,8 +35,8 @@ xrm vsn sn clonb vbn vbp VDD VSS refmirror
 xlat sn vsn tn vtnr rd t1 sae Q VDD VSS latch
 
 * test path and write driver
-xcbl bl tn vblt tst tstb vbn vbp VDD VSS conv_bl
-xcsl sl tn vslt tst tstb t1b ten tenb vbn vbp VDD VSS conv_sl
+xcbl bl tn vblt tst tstb ht vbn vbp VDD VSS conv_bl
+xcsl sl tn vslt tst tstb htb t1b ten tenb vbn vbp VDD VSS conv_sl
 xtnr vtn tn vtnr tst tstb vbn vbp VDD VSS tnref
 xwd bl sl wbhb wbl wshb wsl VDD VSS wrdrv
 

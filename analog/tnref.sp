@@ -61,8 +61,10 @@ xrt TN VTNB VSS rppd w=1u l=77u
 
 * latch reference, a matched resistor and about TN's capacitance
 * The latch's kickback then moves TN and VTNR alike, where a stiff reference would take
-* it all on TN, always upwards.
+* it all on TN, always upwards. The MIMs swamp the 40 fF or so of copy diffusion that TN
+* carries beyond VTNR, which otherwise turned the kickback into a 60 mV split at ss_cold.
 xrr VTNR VTNB VSS rppd w=1u l=77u
-xcr VTNR VSS cap_cmim w=5u l=5u
+xct TN VSS cap_cmim w=14u l=14u
+xcr VTNR VSS cap_cmim w=15u l=15u
 
 .ends tnref

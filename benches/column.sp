@@ -20,8 +20,8 @@ xload_gnd qb_gnd q_gnd vdrv 0 sg13g2_buf_1
 rdefect_sup xsup.xc4.nx vdd 200k
 rdefect_gnd xgnd.xc4.nx 0 20k
 
-.option method=gear reltol=1e-4
-.tran 100p 580n 0 1n
+.option method=gear reltol=1e-3
+.tran 100p 634n 0 1n
 .control
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd)
 run

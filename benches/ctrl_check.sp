@@ -33,7 +33,7 @@ vstb stb_src 0 pwl 0 0 515n 0 515.1n {vdd} 525n {vdd} 525.1n 0 580n 0 580.1n {vd
 
 xdut a0 a1 a2 a3 wlen op0 op1 din range stb
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ten tenb rng rngb
++ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb
 + wbhb wbl wshb wsl vbn vbp vdd 0 ctrl
 
 * word-line loads: own cell, fifteen neighbour gates
@@ -98,6 +98,8 @@ cw_clon clon 0 5f
 cw_clonb clonb 0 5f
 cw_hrd hrd 0 5f
 cw_hrdb hrdb 0 5f
+cw_ht ht 0 5f
+cw_htb htb 0 5f
 cw_ten ten 0 5f
 cw_tenb tenb 0 5f
 cw_rng rng 0 5f
@@ -112,7 +114,7 @@ cw_sae sae 0 5f
 .option method=gear reltol=1e-4
 .tran 100p 630n 0 100p
 .control
-save v(vdd) v(wlen) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rd) v(t1) v(tst) v(tstb) v(t1b) v(clon) v(clonb) v(hrd) v(hrdb) v(ten) v(tenb) v(rng) v(rngb) v(wlr) v(wlrb) v(wbhb) v(wbl) v(wshb) v(wsl)
+save v(vdd) v(wlen) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rd) v(t1) v(tst) v(tstb) v(t1b) v(clon) v(clonb) v(hrd) v(hrdb) v(ht) v(htb) v(ten) v(tenb) v(rng) v(rngb) v(wlr) v(wlrb) v(wbhb) v(wbl) v(wshb) v(wsl)
 run
 let vsup = v(vdd)[0]
 let half = vsup/2
@@ -202,6 +204,8 @@ compose want_clon values 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0
 compose want_clonb values 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1
 compose want_hrd values 1 0 1 0 0 0 0 0 0 0 0 0 0 0 1
 compose want_hrdb values 0 1 0 1 1 1 1 1 1 1 1 1 1 1 0
+compose want_ht values 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0
+compose want_htb values 1 1 1 1 1 1 1 1 0 1 1 0 1 1 1
 compose want_ten values 0 0 0 0 0 0 0 0 0 1 1 0 1 1 0
 compose want_tenb values 1 1 1 1 1 1 1 1 1 0 0 1 0 0 1
 compose want_rng values 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -214,7 +218,7 @@ compose want_wshb values 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1
 compose want_wsl values 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1
 compose want_sae values 0 1 0 1 0 0 0 0 0 0 1 0 0 1 0
 let errors = 0
-foreach name rd t1 tst tstb t1b clon clonb hrd hrdb ten tenb rng rngb wlr wlrb wbhb wbl wshb wsl sae
+foreach name rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb wlr wlrb wbhb wbl wshb wsl sae
   let wanted = want_$name
   let i = 0
   while i < length(tsample)

@@ -16,26 +16,27 @@ xload qb q vdrv 0 sg13g2_buf_1
 rdefect_sup xdut.xc0.nx vdd {rsup}
 rdefect_gnd xdut.xc0.nx 0 {rgnd}
 
-.option method=gear reltol=1e-4
-.tran 100p 315n 0 1n
+.option method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtn)
-run
-wrdata wave_clean.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtn)
+save v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
+tran 100p 390n 0 1n
+wrdata wave_clean.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
+
+* A short flags every row of its column, so each short run stops after its own test.
 alterparam rsup=200k
 reset
-run
-wrdata wave_sup200k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtn)
+tran 100p 137n 0 1n
+wrdata wave_sup200k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 alterparam rsup=1e12
 alterparam rgnd=20k
 reset
-run
-wrdata wave_gnd20k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtn)
+tran 100p 218n 0 1n
+wrdata wave_gnd20k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 alterparam rgnd=50k
 reset
-run
-wrdata wave_gnd50k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtn)
+tran 100p 218n 0 1n
+wrdata wave_gnd50k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 .endc
 .end

@@ -133,7 +133,7 @@ def judge(walk, folder, access=False, margin=False):
                 split = value_at(waves, f"{prefix}.sn", strobe) - value_at(waves, f"{prefix}.vsn", strobe)
                 sign = 1 if check["expect"] else -1
             else:
-                split = value_at(waves, f"{prefix}.tn", strobe) - value_at(waves, f"{prefix}.vtn", strobe)
+                split = value_at(waves, f"{prefix}.tn", strobe) - value_at(waves, f"{prefix}.vtnr", strobe)
                 flags_low = check["kind"] == "test1"
                 sign = (-1 if flags_low else 1) * (1 if check["expect"] else -1)
             if column.get("figure", "errors") == "errors":

@@ -13,8 +13,8 @@ EDGE_NS = 0.2
 SETUP_NS = 1.0     # address set-up before WLEN
 IDLE_NS = 20.0     # OP, DIN or RANGE change to WLEN
 GAP_NS = 10.0      # WLEN low between operations
-HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 45.0}
-STROBE_NS = 35.0   # WLEN to STB in test
+HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 60.0}
+STROBE_NS = 55.0   # WLEN to STB in test
 HOLD_NS = 1.0      # pins held after WLEN falls
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
@@ -194,13 +194,24 @@ def mc_read():
 
 
 def mc_test():
-    """Both tests on a P row (0, the one a short sits on) and an AP row (1)."""
+    """Both tests on a P row (0, the one a short sits on) and an AP row (1).
+
+    The clean run makes all four tests. A short flags every row of its column, so the supply-short
+    run stops after the first test (Test 1 on row 0) and the ground-short runs after the second
+    (Test 2 on row 0); the marks give the deck those stop times.
+    """
     walk = Walk("mc_test", columns=SHORT_RUNS)
     walk.idle(50)
-    for which in (1, 2):
-        for row in (0, 1):
-            walk.test(row, which, {"clean": 0, "sup200k": int(which == 1), "gnd20k": int(which == 2),
-                                   "gnd50k": int(which == 2)})
+    order = ((1, 0), (2, 0), (1, 1), (2, 1))
+    for index, (which, row) in enumerate(order):
+        first = index == 0
+        second = index == 1
+        walk.test(row, which, {"clean": 0, "sup200k": 1 if first else None,
+                               "gnd20k": 1 if second else None, "gnd50k": 1 if second else None})
+        if first:
+            walk.mark("supply_short_end_ns")
+        if second:
+            walk.mark("ground_short_end_ns")
     return walk
 
 

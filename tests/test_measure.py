@@ -126,7 +126,7 @@ def test_margin_sign_follows_expected_state_and_test_kind(tmp_path):
         "q": lambda t: 0.0,
         "xdut.sae": wlen_pulses((15, 22)),
         "xdut.sn": lambda t: 0.38, "xdut.vsn": lambda t: 0.40,
-        "xdut.tn": lambda t: 0.30, "xdut.vtn": lambda t: 0.35,
+        "xdut.tn": lambda t: 0.30, "xdut.vtnr": lambda t: 0.35,
     })
     _, _, p_read, _ = measure.judge(walk([read_check(10.0, 21.0, 0)]), tmp_path, margin=True)
     _, _, ap_read, _ = measure.judge(walk([read_check(10.0, 21.0, 1)]), tmp_path, margin=True)

@@ -109,12 +109,33 @@ def test_peak_walk_expects_each_short_in_its_own_test():
         assert columns == expected[kind], kind
 
 
-def stop_ns(deck):
+def stops_ns(deck):
+    stops = []
     for line in deck.read_text().splitlines():
-        if line.lower().startswith(".tran"):
+        if line.lower().startswith((".tran", "tran ")):
             value = line.split()[2].lower()
-            return float(value[:-1]) * {"n": 1.0, "u": 1e3}[value[-1]]
-    raise AssertionError(f"{deck.name} has no .tran")
+            stops.append(float(value[:-1]) * {"n": 1.0, "u": 1e3}[value[-1]])
+    if not stops:
+        raise AssertionError(f"{deck.name} has no .tran")
+    return stops
+
+
+def stop_ns(deck):
+    return max(stops_ns(deck))
+
+
+def test_mc_test_short_runs_stop_after_their_own_test():
+    walk = stimulus.mc_test()
+    deck = ROOT / "benches" / "mc_test.sp"
+    full, supply, ground, ground_50k = stops_ns(deck)
+    assert full >= walk.end_ns()
+    assert walk.marks["supply_short_end_ns"] <= supply < walk.marks["supply_short_end_ns"] + 5
+    assert walk.marks["ground_short_end_ns"] <= ground == ground_50k < walk.marks["ground_short_end_ns"] + 5
+    for check in walk.checks:
+        if check["column"] == "sup200k":
+            assert check["sample_ns"] < supply
+        if check["column"] in ("gnd20k", "gnd50k"):
+            assert check["sample_ns"] < ground
 
 
 @pytest.mark.parametrize("name", sorted(stimulus.WALKS))
