@@ -21,7 +21,7 @@ rdefect_sup xsup.xc9.nx vdd 200k
 rdefect_gnd xgnd.xc9.nx 0 20k
 
 .option method=gear reltol=1e-3
-.tran 100p 3916n 0 1n
+.tran 100p 3436n 0 1n
 .control
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd)
 run

@@ -44,11 +44,12 @@ vinjf injf 0 dc 0 ac 1
 let pm_bl = 360
 let pm_sl = 360
 let crossed = 0
-* states: word line off and on in Test 1, the same in Test 2, and Test 1 idle with the short
-compose state_wl values 0 1 0 1 0
-compose state_op0 values 0 0 1 1 0
-compose state_rsup values 1e12 1e12 1e12 1e12 200k
-foreach state 0 1 2 3 4
+* states: Test 1 idle and with the cell on, Test 2 with the cell on, and Test 1 idle with the short
+* (the idle point does not depend on the test)
+compose state_wl values 0 1 1 0
+compose state_op0 values 0 0 1 0
+compose state_rsup values 1e12 1e12 1e12 200k
+foreach state 0 1 2 3
   let wlv = state_wl[$state]
   let opv = state_op0[$state]
   let rsv = state_rsup[$state]
@@ -109,7 +110,7 @@ foreach state 0 1 2 3 4
   end
   alterparam cf = 1e-21
 end
-if crossed = 10
+if crossed = 8
   echo "pm_bl_deg = $&pm_bl"
   echo "pm_sl_deg = $&pm_sl"
 end

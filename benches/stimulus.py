@@ -13,8 +13,8 @@ EDGE_NS = 0.2
 SETUP_NS = 1.0     # address set-up before WLEN
 IDLE_NS = 20.0     # OP, DIN or RANGE change to WLEN
 GAP_NS = 10.0      # WLEN low between operations
-HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 60.0}
-STROBE_NS = 55.0   # WLEN to STB in test
+HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 45.0}
+STROBE_NS = 40.0   # WLEN to STB in test
 HOLD_NS = 1.0      # pins held after WLEN falls
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")

@@ -1,10 +1,14 @@
 Glacol design review
 ====================
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan added two cases.
-Each finding is listed with its failing case, its severity, the fix and the bench that covers it. A
-bench marked "not run yet" exists as a deck but has not produced a figure, because the column does not
-simulate until both conveyors are in.
+The plan was reviewed before any circuit was drawn, a second reading of the plan added two cases, the
+first landing was reviewed from its runs and netlists, and the test path that came out of that review
+was reviewed again before the corners are closed. Every finding is listed below with its failing case,
+its severity, the fix and the bench that covers it. Figures come from the schematic at tt unless a
+corner is named, and "hand run" means a plain ngspice run of a bench deck outside the sign-off command.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -18,63 +22,76 @@ simulate until both conveyors are in.
      - BL parks near 0.53 V between fast reads, and a test after a read opens with SL at VSS, so the
        junction sees 36 to 48 uA
      - breaks peak_current
-     - Idle state in every mode while WLEN is low (read: BL, BLRP, BLRA at VRD; test: BL at VBLT, SL and
-       TN preset; write: BL and SL at VSS). The walks change OP, DIN and RANGE at least 20 ns before WLEN.
-     - peak (read after 1 us idle, read after a test, test after a read and after a write, read after a
-       range change), not run yet
+     - Idle state in every mode while WLEN is low (read: BL, BLRP, BLRA at VRD; test: the conveyors hold
+       BL and SL; write: BL and SL at VSS). The walks change OP, DIN and RANGE at least 20 ns before WLEN.
+     - peak (read after 1 us idle, read after a test, test after a read, after a write and after a
+       test, read after a range change)
    * - D2 sense node not equalized
      - SN sits at VDD before a fast read and a P read latches AP
      - breaks access_fast, mc_read
      - SN equalized to VSN and the cell clamp's drain off SN while WLEN is low (refmirror, clamp)
-     - read_fast and read_lp (P after AP, AP after P, first read after 1 us idle), not run yet
+     - read_fast and read_lp (P after AP, AP after P, first read after 1 us idle)
    * - D3 NMOS-input StrongARM below threshold
      - Inputs at 0.3 to 0.43 V against a 0.6 V threshold at ss_cold
      - breaks access_fast, mc_test, function
      - PMOS input pair
-     - latch_check (inputs near VSN and VTN, other input at each rail), mc_test and read_fast
+     - latch_check (hand run at ss_cold: every decision right, 1.07 ns worst), mc_test and read_fast
    * - D4 VG collapses while the references are off
      - Low-power range, WLR low between reads, VG falls 0.3 to 0.5 V and the next read is late
      - breaks access_lp
      - OTA regulates a replica leg in every mode
-     - clamp_loop and read_lp after a write and a test (not written yet)
+     - clamp_loop, read_lp
    * - D5 NMOS gate headroom at 1.08 V
      - conv_bl's common-gate NMOS needs its gate within 20 mV of VDD at ss_cold
      - breaks test function, pm_conveyor_bl
      - conv_bl is a regulated PMOS source, clamp devices wide in weak inversion
-     - conveyor_check and conveyor_loop at ss_cold (not written yet)
+     - conveyor_loop at every corner, clamp_loop (vg_headroom_v)
    * - D6 shared-gate clamp compresses the read margin
      - AP reference BL sits 17 mV above VRD, low-power margin 1.7 uA instead of 2.1 uA
      - margin
      - None to the architecture, which the specification fixes. The budget carries the shift.
-     - mc_read prints the worst margin of each sample (margin_mv), not run yet
+     - mc_read prints the worst margin of each sample (margin_mv)
    * - D7 CPU budget from a step-limited run
      - ngspice caps its step at TSTEP without TMAX, about 490 CPU minutes for CI
      - breaks the CI time limit
-     - Every deck sets TMAX for its measurement. Each deck's CPU time at typical is to be listed in
-       doc/cpu_time.rst, and .ci/run prints its run time.
-     - .ci/run run time; the CPU table is empty until the column simulates
+     - Every deck sets TMAX for its measurement, and decks that judge bits or currents run at reltol
+       1e-3. Each deck's CPU time at tt is in doc/cpu_time.rst.
+     - .ci/run prints its wall time and CPU minutes
    * - D8 ladder taps move 9 % with rppd
      - At ss_cold every tap is 9 % high, which tightens conv_bl and the TN window
      - margin
      - VTN placed inside the TN window at every corner
-     - conveyor_check at ss_cold and ff_hot (not written yet)
+     - mc_test at every corner
    * - L1 AP to P cannot switch
      - 60 uA through 20 kOhm needs 1.2 V
      - known limit
      - Patterns are written P to AP from an all-P start. The write bench prints the AP to P current.
-     - write (ap2p_ua), not run yet
+     - write (ap2p_ua, 28.5 uA at tt)
    * - L2 a short flags every row of its column
      - A 200 kOhm supply short at an unselected cell drives about 3.8 uA into BL
      - known limit
      - The fail map points to the column. Good cells are judged in a column without a short, and the
        column benches put each short in its own column.
-     - column and column_full (clean, supply-short and ground-short columns), not run yet
+     - column and column_full (clean, supply-short and ground-short columns)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R1 sequencer and transistor column never run together
      - A sequencer checked only against a model can change OP one cycle before WLEN and give the column
        half its idle set-up while every row passes
      - can hide a wrong fail map
      - The sequencer must drive the test walk of column_full and a short walk of column in ngspice, with
-       the capture, gap and idle-setup cycles in its budget
+       the capture, gap and idle-setup cycles in its budget. The column's own timing is now 40 ns from
+       WLEN to STB and 20 ns from an OP change to WLEN.
      - not built yet, listed in signoff/pending (sequencer)
    * - R2 no DRC or LVS of the drawn read core
      - A drawn clamp with a spacing error still reads in time, and no row looks at the layout
@@ -82,3 +99,132 @@ simulate until both conveyors are in.
      - A configuration of kind analog for the read core with DRC, LVS and extraction, whose extracted
        netlist read_fast and mc_read use
      - not built yet, listed in signoff/pending (read_core_layout)
+
+Review of the first landing
+---------------------------
+
+The first column run read and wrote correctly but got every test bit wrong. These findings come from
+its runs and from a second reading of the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D9 presets load the reference taps
+     - VTN, 0.3 V by design, moved between 0.07 and 0.58 V across one mc_test sample, because the TN
+       and SL presets tied both nodes to ladder taps
+     - breaks mc_test, function
+     - No presets. The latch's reference and the TN termination come from tnref, a buffer of VTN that
+       sinks and sources 15 uA within 3.5 mV (tnref_check, hand runs at all five corners)
+     - mc_test prints vtn_swing_mv for each run, clean and with each short; tnref_check
+   * - D10 TN's window stated, never held
+     - A bare TN swung 0.33 to 1.1 V inside one Test 1
+     - breaks mc_test, function
+     - TN terminated in 20 kOhm to the buffered VTN, so 2 uA is 40 mV
+     - mc_test, column, column_full
+   * - D11 the SL preset hid conv_sl's error
+     - The sink's gate, parked at VSS, needed 20 ns to reach its level, so tests after a read or write
+       answered wrong
+     - breaks mc_test, function
+     - The sink's gate waits at its standing level on a quarter-size diode, the conveyor owns SL in
+       test, and the Miller networks' far plates wait at VSLT and VBLT
+     - peak, column and mc_test (tests after a read, a write, a range change and a test); powerup
+   * - D12 BL floats above VBLT in a column with a supply short
+     - The short pushes 3.8 uA into BL between tests, more than the 2 uA standing load
+     - breaks peak_current
+     - 9 uA standing load on BL and its copy, and a dummy cell on both lines while the word line is low
+     - peak (test after a test in each short column: 24.6 uA at tt)
+   * - D13 conveyor loops at their idle point
+     - About 15 degrees at the idle point, and no conveyor_loop deck
+     - breaks pm_conveyor_bl, pm_conveyor_sl
+     - Miller compensation with a nulling resistor on both conveyors, matched on the copies
+     - conveyor_loop (idle, cell on in both tests, idle with a supply short), every corner
+   * - conv_bl drew 39 uA outside test
+     - The parked driver gate conducted backwards through the amplifier's VBLT input into its mirror
+     - breaks supply_lp
+     - A footer cuts the amplifier loads outside test, and headers cut the driver and copy
+     - supply (supply_lp 26.2 uA at tt)
+   * - the peak figure included a write
+     - peak's 51.3 uA was the AP to P write of row 2
+     - wrong figure
+     - measure.py judges the peak only inside read and test windows, with unit tests for a write spike
+       outside and a read spike inside
+     - peak, tests/test_measure.py
+   * - powerup missed one test bit
+     - Test 2 on row 2 flagged a good cell after the supply ramp
+     - breaks startup
+     - The D9 to D11 repairs
+     - powerup (0 wrong results at tt)
+   * - run output in git, stale pending list and README, CI at 35 minutes
+     - build/ held 2.1 MB of runs, the pending list said nothing simulated, column_full ran alone for
+       15 minutes
+     - process
+     - build/ ignored; pending and README rewritten from the runs; TMAX and tolerance set per deck,
+       test strobe at 40 ns
+     - .ci/run prints wall and CPU time
+
+Review of the changed test path
+-------------------------------
+
+The test path above was reviewed again from the specification and the plan alone, by hand estimates
+without simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 the BL copy's exit device limits TN at ss_cold
+     - The copy's NMOS cascode needs its gate at TN plus a threshold, so TN cannot rise much above
+       0.35 to 0.39 V at ss_cold, near a 9 % high VTN
+     - can break Test 2 at ss_cold
+     - The cascode is 20 um wide, and VTN stays the 0.30 V tap. A ground short still flags, because the
+       copy clips above VTN, never below it.
+     - mc_test at ss_cold (no error at tt, ss_cold, ff_hot, sf and fs in hand runs of one sample)
+   * - T2 one dominant pole cannot serve both idle and cell-on loops
+     - Idle gm and load resistance differ several times from the cell-on point
+     - breaks pm_conveyor_bl, pm_conveyor_sl
+     - Miller compensation with nulling resistors, and the dummy cell, which keeps the idle point near
+       the cell-on point
+     - conveyor_loop: at least 89 degrees (BL) and 91 degrees (SL) at all five corners, hand runs
+   * - T3 latch kickback lands on TN but not on a stiff reference
+     - A 20 kOhm TN moves 20 to 50 mV at the strobe while a buffered reference moves little
+     - breaks mc_test
+     - The latch's reference comes through a matched 20 kOhm resistor, and both nodes carry about
+       0.3 pF. An earlier try with 37 fF on the reference still failed at ss_cold (doc/failures.rst).
+     - mc_test at ss_cold
+   * - T4 the supply budget had no test-path entry
+     - Standing loads, buffer and amplifiers left on in read would add 40 uA
+     - breaks supply_lp
+     - Every test-path current is switched with TST. The parks cost 2.5 uA in read.
+     - supply (26.2 uA at tt)
+   * - T5 wrong short and range figures in the plan
+     - A 200 kOhm supply short pushes 4.6 uA into BL at ff_hot, not 3.4 uA
+     - margin
+     - The 9 uA standing load covers 4.6 uA, and conveyor_loop holds 60 degrees with what the short
+       leaves
+     - conveyor_loop (idle with a supply short)
+   * - T6 the test margin shrinks with the standing load
+     - The copies carry the cell current plus the standing current, about 4.2 sigma instead of 6
+     - margin
+     - None yet. The dummy cell is off at the strobe, so it adds nothing to the copies' error.
+     - mc_test prints the worst margin (margin_mv)
+   * - T7 CPU time of mc_test and peak underestimated
+     - mc_test needs about 675 ns a sample, peak about 1 us
+     - breaks the CI time limit
+     - Each short run of mc_test stops after its own test, tests strobe at 40 ns, and decks that judge
+       bits run at reltol 1e-3
+     - doc/cpu_time.rst, .ci/run
+   * - T8 a supply short lifts the ladder in read
+     - Found in peak at tt: the read hold returns the short's 3.8 uA to the VRD tap, the whole ladder
+       rises by 0.16 V, and the fast-range P reference carries 34.8 uA
+     - breaks peak_current
+     - Not fixed. The hold needs a source that can sink the short's current without moving the taps.
+     - peak, listed in signoff/pending

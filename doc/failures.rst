@@ -25,3 +25,68 @@ had settled. The keeper now acts only inside the switching band, and outside it 
 nothing but its leak, so the operating point always starts at the instance's ap value. Found with a
 hand run of the mc_read walk at tt on the schematic (AP reference 11.2 uA afterwards, SN 1.03 V for AP
 and 0.21 V for P at the fast-range strobe).
+
+Every test bit of the column walk wrong
+---------------------------------------
+
+The first column run at tt got all 32 test bits of the sixteen-row walk wrong. TN was a bare node
+between the two copies, so it could only integrate their difference and swung between 0.33 and
+1.1 V inside one test, and the TN and SL presets tied both nodes to ladder taps that the copies then
+pulled around. TN is now terminated in 20 kOhm to a buffered VTN (the tnref block), the presets are
+gone, and the conveyors own BL and SL in test (benches/mc_test.sp and the column decks, schematic).
+
+Driver starved once the standing load was raised
+------------------------------------------------
+
+With 6 uA of standing load the 4u/4u BL driver ran out of drive with a cell on. Its gate sat at
+0.07 V and BL at 0.37 V, so the loop had no gain left (conveyor_loop at tt, loop gain 0.93 at low
+frequency). The driver and its copy are now 8u/2u.
+
+Tail switches kicked the ladder
+-------------------------------
+
+The conveyor amplifiers' tails were switched at their sources, so each rising TST pulled the tail
+sources from near VSS to VDD and kicked VBP by 60 mV through the tails' gate capacitance. The ladder
+feed followed and VBLT fell from 0.40 to 0.16 V, taking 100 ns to recover (hand run of the mc_test
+walk at tt). The tails are now switched at their drains and the ladder feed's gate is filtered.
+
+Miller current missing from the copy
+------------------------------------
+
+With Miller compensation across the BL driver, the compensation current leaves the driver without
+reaching the cell, and the copy carried it into TN: a 4 uA error while BL settled, enough to flag
+good cells in Test 1 (hand run of the mc_test walk at tt, TN 125 mV above VTN against 40 mV
+expected). Each copy now has the same network from the shared gate to its own drain node.
+
+First test after a read opened far from its idle point
+------------------------------------------------------
+
+The far plate of each Miller network started at whatever level the previous mode left, so the first
+test after a read found SL at 20 mV and BL at 0.32 V when the word line rose, and Test 1 on a good cell
+came out flagged (hand runs at tt and ss_cold). Outside test the far plates now wait at VBLT and VSLT,
+and the BL driver's gate waits at its standing level behind a header, so a test opens near its idle
+point.
+
+Word-line edges shook the conveyors
+-----------------------------------
+
+Between tests the driver had only the standing load, so every word-line edge stepped its current by
+a whole cell. BL overshot when a cell turned off and could only come down through the standing load,
+and the next word line opened onto it with 31 to 38 uA in the junction (peak, tt). A dummy cell of
+about a P cell's current now sits on BL, SL and both copies while the word line is low in test.
+
+Latch kickback split TN from its reference
+------------------------------------------
+
+TN carries about 40 fF of copy diffusion that the latch's reference node does not, so the latch's
+kickback moved the reference by 110 mV and TN by 45 mV, and at ss_cold a good cell in Test 1 read as
+flagged with a 28 mV split at the strobe. Both nodes now carry a MIM of about 0.3 pF (hand run of the
+mc_test walk at ss_cold).
+
+Coarse tolerance moved the access times
+---------------------------------------
+
+Raising reltol from 1e-4 to 1e-3 cut an mc_test run from 67 to 40 s with the same margins, but moved
+read_fast's access times from 5.65, 5.90 and 5.60 ns to 5.01, 4.62 and 4.47 ns (hand runs at tt). The
+read decks that time a read (read_fast, read_lp) stay at 1e-4, and only decks that judge bits or
+currents use 1e-3.
