@@ -39,17 +39,20 @@ xcc2 c VSS cap_cmim w=8u l=8u
 * It must exceed the 4.6 uA (ff_hot) that a 200 kOhm supply short pushes into BL through its
 * junction with the word line low, or BL floats above VBLT between tests, because the driver can
 * only source. It also sets the BL pole at the idle point.
-xbss bs TST BL VSS sg13_lv_nmos w=1u l=0.13u
-xrs1 bs VSS VSS rppd w=0.5u l=86u
-xrs2 c VSS VSS rppd w=0.5u l=86u
+* The switches sit at VSS, where they get full gate drive at ss_cold, and the copy has its own,
+* so both resistors see the same switch.
+xrs1 BL bs VSS rppd w=0.5u l=86u
+xbss bs TST VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrs2 c cs VSS rppd w=0.5u l=86u
+xbcs cs TST VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * dummy cell, about a P cell's 17 uA, on BL and the copy while the word line is low in test
 * The driver then carries nearly the same current across both word-line edges, so BL does not
 * overshoot when a cell turns off, which it could only undo through the standing load.
-xdl dl HT BL VSS sg13_lv_nmos w=2u l=0.13u
-xrdl dl VSS VSS rppd w=0.5u l=45u
-xdlc dlc HT c VSS sg13_lv_nmos w=2u l=0.13u
-xrdlc dlc VSS VSS rppd w=0.5u l=45u
+xrdl BL dl VSS rppd w=0.5u l=45u
+xdl dl HT VSS VSS sg13_lv_nmos w=2u l=0.13u
+xrdlc c dlc VSS rppd w=0.5u l=45u
+xdlc dlc HT VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * copy cascode; NMOS because a PMOS gate would have to sit below VSS with its source at 0.4 V
 * Wide, so its gate stays below the amplifier's ceiling with TN high at ss_cold.

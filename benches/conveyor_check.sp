@@ -17,8 +17,8 @@ xbten ten low_in vdd 0 sg13g2_buf_1
 xbtenb tenb tst_in vdd 0 sg13g2_buf_1
 
 * conveyors, each copy into its own holder at VTN
-xbl bl tnb vblt tst tstb vbn vbp vdd 0 conv_bl
-xsl sl tns vslt vtn tst tstb t1 t1b ht htb ten tenb vbn vbp vdd 0 conv_sl
+xbl bl tnb vblt tst tstb ht vbn vbp vdd 0 conv_bl
+xsl sl tns vslt tst tstb htb t1b ten tenb vbn vbp vdd 0 conv_sl
 ebl hb 0 vtn 0 1
 vcb hb tnb dc 0
 esl hs 0 vtn 0 1

@@ -54,8 +54,8 @@ Review of the plan
    * - D7 CPU budget from a step-limited run
      - ngspice caps its step at TSTEP without TMAX, about 490 CPU minutes for CI
      - breaks the CI time limit
-     - Every deck sets TMAX for its measurement, and decks that judge bits or currents run at reltol
-       1e-3. Each deck's CPU time at tt is in doc/cpu_time.rst.
+     - Every deck sets TMAX for its measurement, and mc_test, peak, supply and write run at reltol
+       1e-3 (decks that judge a read stay at 1e-4). Each deck's CPU time at tt is in doc/cpu_time.rst.
      - .ci/run prints its wall time and CPU minutes
    * - D8 ladder taps move 9 % with rppd
      - At ss_cold every tap is 9 % high, which tightens conv_bl and the TN window
@@ -219,8 +219,8 @@ without simulation.
    * - T7 CPU time of mc_test and peak underestimated
      - mc_test needs about 675 ns a sample, peak about 1 us
      - breaks the CI time limit
-     - Each short run of mc_test stops after its own test, tests strobe at 40 ns, and decks that judge
-       bits run at reltol 1e-3
+     - Each short run of mc_test stops after its own test, tests strobe at 40 ns, and mc_test and peak
+       run at reltol 1e-3
      - doc/cpu_time.rst, .ci/run
    * - T8 a supply short lifts the ladder in read
      - Found in peak at tt: the read hold returns the short's 3.8 uA to the VRD tap, the whole ladder

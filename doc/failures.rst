@@ -83,10 +83,20 @@ kickback moved the reference by 110 mV and TN by 45 mV, and at ss_cold a good ce
 flagged with a 28 mV split at the strobe. Both nodes now carry a MIM of about 0.3 pF (hand run of the
 mc_test walk at ss_cold).
 
-Coarse tolerance moved the access times
----------------------------------------
+Coarse tolerance moved the access times and flipped reads
+---------------------------------------------------------
 
 Raising reltol from 1e-4 to 1e-3 cut an mc_test run from 67 to 40 s with the same margins, but moved
-read_fast's access times from 5.65, 5.90 and 5.60 ns to 5.01, 4.62 and 4.47 ns (hand runs at tt). The
-read decks that time a read (read_fast, read_lp) stay at 1e-4, and only decks that judge bits or
-currents use 1e-3.
+read_fast's access times from 5.65, 5.90 and 5.60 ns to 5.01, 4.62 and 4.47 ns (hand runs at tt), and
+in a whole sign-off run it left Q high after a P read that followed an AP read in 17 of 50 mc_read
+samples and in one read of column at ss_cold, with SN 300 mV on the right side at the strobe. The same
+samples read right at 1e-4 (hand runs of mc_read tt sample 5 and column at ss_cold). Every deck that
+judges a read stays at 1e-4, and only mc_test, peak, supply and write run at 1e-3.
+
+Operating point lost at ss_cold
+-------------------------------
+
+After the standing-load switches moved to VSS, the three-column deck of column found no operating
+point at ss_cold: dynamic gmin stepping, true gmin stepping and source stepping all failed (sign-off
+run of column at ss_cold). With `itl1=1000 itl6=1000` dynamic gmin stepping converges, so every column
+deck now sets them.

@@ -26,6 +26,7 @@ model (benches/mtj.sp): 10 kOhm P, 20 kOhm AP, 4 % sigma, switching after its cu
     |      |   clamp (OTA, replica, three common-gate NMOS) -> SN, VSN
     |      |   refmirror: (I_P + I_AP)/2 into SN
     |      |   conv_bl (BL at VBLT) --> TN <-- conv_sl (SL at VSLT), ITH 2 uA
+    |      |   tnref: VTN buffer, TN 20 kOhm termination, latch reference VTNR
     |      |   wrdrv: half bridges on BL and SL
     +------+--> latch: PMOS-input StrongARM and SR latch --> Q
 ```
@@ -44,26 +45,41 @@ model (benches/mtj.sp): 10 kOhm P, 20 kOhm AP, 4 % sigma, switching after its cu
 | STB | test strobe |
 | Q | read data (1 = AP) or test flag (1 = defect) |
 
-OP, DIN and RANGE change only while WLEN is low and at least 20 ns before it rises.
+OP, DIN and RANGE change only while WLEN is low and at least 20 ns before it rises. In a test, STB
+rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-No row of the specification is met yet. The column does not simulate as a whole, because both current
-conveyors are not in analog/ yet, so every transistor row stands open in
-signoff/pending with its reason. No figure below comes from a run yet.
+Every figure below comes from the schematic, in the sign-off run `signoff run signoff/glacol.toml`
+over the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch
+rows) of this revision. The worst corner is given with its margin to the limit.
 
-| row | limit | figure | source |
-|---|---|---|---|
-| access_fast | 10 ns | not measured | |
-| access_lp | 40 ns | not measured | |
-| supply_lp | 30 uA at tt | not measured | |
-| peak_current | 30 uA | not measured | |
-| write_p2ap | 20 ns | not measured | |
-| mc_read, mc_test | 0 errors | not measured | |
-| function_typ, function | 0 wrong bits | not measured | |
+| row | limit | worst figure | worst corner | margin | status |
+|---|---|---|---|---|---|
+| access_fast | 10 ns | 6.91 ns | ss_cold | 3.09 ns | met |
+| access_lp | 40 ns | 28.29 ns | ss_cold | 11.7 ns | met |
+| supply_lp | 30 uA at tt | 26.27 uA | tt | 3.7 uA | met |
+| peak_current | 30 uA | 35.81 uA | ss_cold | -5.8 uA | missed, pending |
+| write_p2ap | 20 ns | 6.18 ns | ss_cold | 13.8 ns | met |
+| mc_read | 0 errors | 0 | all | | met |
+| mc_test | 0 errors | 0 | all | worst split 2.6 mV (ss_cold) | met |
+| function_typ | 0 wrong bits | 0 | tt | | met |
+| function | 0 wrong bits | 0 | all | | met |
+| pm_clamp_fast, pm_clamp_lp | 60 deg | 89.1, 89.5 deg | ss_cold | 29 deg | met |
+| pm_conveyor_bl, pm_conveyor_sl | 60 deg | 89.5, 79.4 deg | ss_cold | 19 deg | met |
+| startup | 0 wrong results | 0 | all | | met |
+| supply_fast (reported) | none | 62.1 uA | tt | | stretch |
+| gnd_short_50k, read_0v9 (stretch) | 0, 40 ns | 0, 28.74 ns | ss_cold | | met |
 
-The junction model's own deck (benches/mtj_check.sp) does run, in the unit tests: at 70 uA the state
-is half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
+peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
+the read hold, and the fast-range P reference of that column then carries about 35 uA in reads. Every
+read and test of a clean column and every test of a short column stays under 25 uA. The cause and the
+attempts are in doc/attempts.rst and the review table (doc/design_review.rst). The model, the
+sequencer with its flow, the drawn read core and the datasheet are not built yet, and every part that
+is missing stands in signoff/pending.
+
+The junction model's own deck (benches/mtj_check.sp) runs in the unit tests: at 70 uA the state is
+half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
 
 ## Running it
 
@@ -79,7 +95,8 @@ Tests, the unit tests and `signoff run` on each configuration in signoff/, then 
 
     make test
 
-CI runs `bash .ci/run`, which checks for the tools and calls `make test`.
+CI runs `bash .ci/run`, which checks for the tools, calls `make test` and prints its wall time and
+CPU minutes.
 
 ## Files
 
@@ -87,6 +104,6 @@ CI runs `bash .ci/run`, which checks for the tools and calls `make test`.
 |---|---|
 | analog/ | one block a file, and the top `glacol` |
 | benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/) and measure.py |
-| signoff/ | glacol.toml, the copy of the locked limits, and pending |
-| tests/ | unit tests, tests/cases for inputs written here |
-| doc/ | the design review table and design notes |
+| signoff/ | glacol.toml, the copies of the locked limits (the column and the read core), and pending |
+| tests/ | unit tests, tests/cases for inputs written here, tests/faults for the planted bugs |
+| doc/ | the design review table, design failure notes, attempts at missed limits and deck run times |
