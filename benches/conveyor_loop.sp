@@ -3,7 +3,7 @@
 .include analog/refcells.sp
 .include analog/glacol.sp
 
-.param wl=0 op0=0 rsup=1e12 cbl=1e-21 cg=1e-21 csl=1e-21 cf=1e-21
+.param wl=0 op0=0 rsup=1e12
 vdd vdd 0 {vdd}
 ibias vdd ib 5u
 
@@ -30,16 +30,16 @@ rdefect_sup xdut.xc5.nx vdd {rsup}
 
 * Each half of a loop is measured with the other end held by AC through 1 F, which leaves the
 * operating point alone; the loop gain is the product of the two halves.
-cinjbl xdut.bl injbl {cbl}
+cinjbl xdut.bl injbl 1e-21
 vinjbl injbl 0 dc 0 ac 1
-cinjg xdut.xcbl.g injg {cg}
+cinjg xdut.xcbl.g injg 1e-21
 vinjg injg 0 dc 0 ac 1
-cinjsl xdut.sl injsl {csl}
+cinjsl xdut.sl injsl 1e-21
 vinjsl injsl 0 dc 0 ac 1
-cinjf xdut.xcsl.f injf {cf}
+cinjf xdut.xcsl.f injf 1e-21
 vinjf injf 0 dc 0 ac 1
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12
 .control
 let pm_bl = 360
 let pm_sl = 360
@@ -56,17 +56,15 @@ foreach state 0 1 2 3
   alterparam wl = $&wlv
   alterparam op0 = $&opv
   alterparam rsup = $&rsv
+  reset
 
   * BL loop
-  alterparam cbl = 1
-  alterparam cg = 1e-21
-  reset
+  alter cinjbl = 1
   ac dec 20 10k 10g
   set first = $curplot
   let half1 = v(xdut.xcbl.g)
-  alterparam cbl = 1e-21
-  alterparam cg = 1
-  reset
+  alter cinjbl = 1e-21
+  alter cinjg = 1
   ac dec 20 10k 10g
   let loop = -{$first}.half1 * v(xdut.bl)
   let mag = abs(loop)
@@ -84,15 +82,13 @@ foreach state 0 1 2 3
   end
 
   * SL loop
-  alterparam cg = 1e-21
-  alterparam csl = 1
-  reset
+  alter cinjg = 1e-21
+  alter cinjsl = 1
   ac dec 20 10k 10g
   set first = $curplot
   let half1 = v(xdut.xcsl.f)
-  alterparam csl = 1e-21
-  alterparam cf = 1
-  reset
+  alter cinjsl = 1e-21
+  alter cinjf = 1
   ac dec 20 10k 10g
   let loop = -{$first}.half1 * v(xdut.sl)
   let mag = abs(loop)
@@ -108,7 +104,7 @@ foreach state 0 1 2 3
     end
     let crossed = crossed + 1
   end
-  alterparam cf = 1e-21
+  alter cinjf = 1e-21
 end
 if crossed = 8
   echo "pm_bl_deg = $&pm_bl"

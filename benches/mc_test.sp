@@ -16,43 +16,43 @@ xload qb q vdrv 0 sg13g2_buf_1
 rdefect_sup xdut.xc0.nx vdd {rsup}
 rdefect_gnd xdut.xc0.nx 0 {rgnd}
 
-.option method=gear reltol=1e-3 itl1=1000 itl6=1000
+.option method=gear reltol=1e-3 itl1=1000 itl6=1000 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr) v(xdut.vtn)
-tran 100p 330n 0 1n
+tran 100p 300n 0 1n
 wrdata wave_clean.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 * VTN from the first word line on, which the TN reference must leave alone
-meas tran vtn_hi_clean max v(xdut.vtn) from=74n
-meas tran vtn_lo_clean min v(xdut.vtn) from=74n
+meas tran vtn_hi_clean max v(xdut.vtn) from=44n
+meas tran vtn_lo_clean min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_clean - vtn_lo_clean)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 
 * A short flags every row of its column, so each short run stops after its own test.
 alterparam rsup=200k
 reset
-tran 100p 122n 0 1n
+tran 100p 158n 0 1n
 wrdata wave_sup200k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
-meas tran vtn_hi_sup max v(xdut.vtn) from=74n
-meas tran vtn_lo_sup min v(xdut.vtn) from=74n
+meas tran vtn_hi_sup max v(xdut.vtn) from=44n
+meas tran vtn_lo_sup min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_sup - vtn_lo_sup)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 alterparam rsup=1e12
 alterparam rgnd=20k
 reset
-tran 100p 188n 0 1n
+tran 100p 92n 0 1n
 wrdata wave_gnd20k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
-meas tran vtn_hi_gnd max v(xdut.vtn) from=74n
-meas tran vtn_lo_gnd min v(xdut.vtn) from=74n
+meas tran vtn_hi_gnd max v(xdut.vtn) from=44n
+meas tran vtn_lo_gnd min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_gnd - vtn_lo_gnd)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 alterparam rgnd=50k
 reset
-tran 100p 188n 0 1n
+tran 100p 92n 0 1n
 wrdata wave_gnd50k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
-meas tran vtn_hi_gnd50 max v(xdut.vtn) from=74n
-meas tran vtn_lo_gnd50 min v(xdut.vtn) from=74n
+meas tran vtn_hi_gnd50 max v(xdut.vtn) from=44n
+meas tran vtn_lo_gnd50 min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_gnd50 - vtn_lo_gnd50)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 .endc

@@ -186,7 +186,7 @@ def supply():
 def mc_read():
     """P and AP cells read in both ranges; row 2 holds AP."""
     walk = Walk("mc_read")
-    walk.idle(50)
+    walk.idle(20)
     for range_ in (1, 0):
         walk.read(2, range_, 1)
         walk.read(5, range_, 0)
@@ -196,22 +196,20 @@ def mc_read():
 def mc_test():
     """Both tests on a P row (0, the one a short sits on) and an AP row (1).
 
-    The clean run makes all four tests. A short flags every row of its column, so the supply-short
-    run stops after the first test (Test 1 on row 0) and the ground-short runs after the second
-    (Test 2 on row 0); the marks give the deck those stop times.
+    The clean run makes all four tests. A short flags every row of its column, so the ground-short
+    runs stop after the first test (Test 2 on row 0) and the supply-short run after the second
+    (Test 1 on row 0); the marks give the deck those stop times.
     """
     walk = Walk("mc_test", columns=SHORT_RUNS)
-    walk.idle(50)
-    order = ((1, 0), (2, 0), (1, 1), (2, 1))
+    walk.idle(20)
+    order = ((2, 0), (1, 0), (2, 1), (1, 1))
     for index, (which, row) in enumerate(order):
-        first = index == 0
-        second = index == 1
-        walk.test(row, which, {"clean": 0, "sup200k": 1 if first else None,
-                               "gnd20k": 1 if second else None, "gnd50k": 1 if second else None})
-        if first:
-            walk.mark("supply_short_end_ns")
-        if second:
+        walk.test(row, which, {"clean": 0, "sup200k": 1 if index == 1 else None,
+                               "gnd20k": 1 if index == 0 else None, "gnd50k": 1 if index == 0 else None})
+        if index == 0:
             walk.mark("ground_short_end_ns")
+        if index == 1:
+            walk.mark("supply_short_end_ns")
     return walk
 
 

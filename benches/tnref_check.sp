@@ -19,7 +19,9 @@ ctn tn 0 120f
 cvtnr vtnr 0 20f
 
 * Each half of the loop is measured with the other end held by AC through 1 F, which leaves the
-* operating point alone; the loop gain is the product of the two halves.
+* operating point alone; the loop gain is the product of the two halves. The Miller capacitor
+* bridges the two nodes, so this is an estimate: it reads 95 degrees at tt, where a 0 V source in
+* series with the pair's gate, since removed from the block, read 83 degrees.
 .param cout=1e-21 cx=1e-21
 cinjout xdut.vtnb injout {cout}
 vinjout injout 0 dc 0 ac 1

@@ -137,7 +137,7 @@ its runs and from a second reading of the landed netlists.
      - The short pushes 3.8 uA into BL between tests, more than the 2 uA standing load
      - breaks peak_current
      - 9 uA standing load on BL and its copy, and a dummy cell on both lines while the word line is low
-     - peak (test after a test in each short column: 24.6 uA at tt)
+     - peak (test after a test in each short column: under 24 uA at tt)
    * - D13 conveyor loops at their idle point
      - About 15 degrees at the idle point, and no conveyor_loop deck
      - breaks pm_conveyor_bl, pm_conveyor_sl
