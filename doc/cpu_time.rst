@@ -4,10 +4,9 @@ Deck run times
 Each deck's simulated time is set by its walk and its step limit (TMAX) by its measurement. Decks
 that judge a read run at reltol 1e-4. mc_test, peak, supply and write run at 1e-3, which cut an
 mc_test sample from 67 to 40 s with the same margins but moved read access times by up to 20 % and
-flipped some reads.
-The CPU column is the user time of `signoff sim signoff/glacol.toml BENCH --corner tt -j 1` on the
-schematic, one thread, on the column as it stands in this revision (the read decks before the last
-conveyor change, which does not touch a read).
+flipped some reads. The CPU column is the user time of one run at tt on one thread, from
+`signoff sim signoff/glacol.toml BENCH --corner tt -j 1` or from a hand run of the same deck, as the
+last column says. A whole CI run prints its own wall time and CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +15,82 @@ conveyor change, which does not touch a read).
      - Simulated time
      - TMAX
      - reltol
-     - CPU time at tt
+     - CPU time
+     - From
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
      - 17 s
+     - signoff sim
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
      - 32 s
+     - signoff sim
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
      - 15 s
+     - signoff sim
    * - mc_read (one sample)
-     - 0.23 us
+     - 0.20 us
+     - 2 ns
+     - 1e-4
+     - 16 s
+     - hand run, tt sample 5, before the walk lost 30 ns of idle
+   * - mc_test (one sample, four runs)
+     - 0.30 + 0.16 + 2 x 0.09 us
      - 1 ns
      - 1e-3
-     - not timed alone
-   * - mc_test (ten samples, four runs each)
-     - 10 x (0.33 + 0.12 + 2 x 0.19) us
-     - 1 ns
-     - 1e-3
-     - 320 s
+     - 29 s
+     - hand run, seed 3
    * - peak (three columns)
      - 1.64 us
      - 1 ns
      - 1e-3
-     - 127 s
+     - 125 s
+     - hand run
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
      - 20 s
+     - signoff sim
    * - column (three columns)
      - 0.57 us
      - 1 ns
-     - 1e-3
-     - 79 s
+     - 1e-4
+     - 127 s
+     - hand run at ss_cold
    * - column_full (three columns)
      - 3.44 us
      - 1 ns
      - 1e-3
      - 508 s
+     - signoff sim; now at 1e-4, not timed alone
    * - powerup
      - 2.43 us
-     - 1 ns
-     - 1e-3
+     - 2 ns
+     - 1e-4
      - 26 s
+     - signoff sim at 1 ns and 1e-3
    * - clamp_loop
      - .ac, two ranges
-     -
+     - none
      - 1e-4
      - 3 s
+     - signoff sim
    * - conveyor_loop
      - .ac, four operating points
-     -
+     - none
      - 1e-4
-     - 63 s
+     - 59 s
+     - hand run
+
+The whole CI on a clean clone of this revision's predecessor took 1745 s of wall time and 116 CPU
+minutes on 8 cores, over the 100 CPU minutes it should stay under. mc_test (ten samples at five
+corners), mc_read and column_full take most of it. This revision moves mc_read to a 2 ns step, which
+ran all 50 samples without an error in `signoff sim` at each corner, and nothing else.

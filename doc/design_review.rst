@@ -193,7 +193,7 @@ without simulation.
      - breaks pm_conveyor_bl, pm_conveyor_sl
      - Miller compensation with nulling resistors, and the dummy cell, which keeps the idle point near
        the cell-on point
-     - conveyor_loop: at least 89 degrees (BL) and 91 degrees (SL) at all five corners, hand runs
+     - conveyor_loop: at least 104.6 degrees (BL) and 80.1 degrees (SL) over the five corners (CI run)
    * - T3 latch kickback lands on TN but not on a stiff reference
      - A 20 kOhm TN moves 20 to 50 mV at the strobe while a buffered reference moves little
      - breaks mc_test

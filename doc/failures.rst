@@ -100,3 +100,11 @@ After the standing-load switches moved to VSS, the three-column deck of column f
 point at ss_cold: dynamic gmin stepping, true gmin stepping and source stepping all failed (sign-off
 run of column at ss_cold). With `itl1=1000 itl6=1000` dynamic gmin stepping converges, so every column
 deck now sets them.
+
+Timestep too small in one mismatch sample
+-----------------------------------------
+
+With a 1 ns step limit, mc_read stopped at 171 ns in sample 10 at fs with "timestep too small" on an
+input buffer (CI run). The same sample finished with a 0.5 ns or a 2 ns limit, or with abstol 1e-11,
+and with a 2 ns limit all 50 samples ran without an error (`signoff sim` at each corner), so mc_read
+now steps at up to 2 ns.

@@ -50,26 +50,29 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the schematic, in the sign-off run `signoff run signoff/glacol.toml`
-over the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch
-rows) of this revision. The worst corner is given with its margin to the limit.
+Every figure below comes from the schematic, in the sign-off run that CI makes on a clean clone
+(`bash .ci/run`, which calls `signoff run signoff/glacol.toml`) over the five corners (tt, ss_cold,
+ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows). The worst corner is given
+with its margin to the limit.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
 | access_fast | 10 ns | 6.91 ns | ss_cold | 3.09 ns | met |
-| access_lp | 40 ns | 28.29 ns | ss_cold | 11.7 ns | met |
-| supply_lp | 30 uA at tt | 26.27 uA | tt | 3.7 uA | met |
-| peak_current | 30 uA | 35.81 uA | ss_cold | -5.8 uA | missed, pending |
-| write_p2ap | 20 ns | 6.18 ns | ss_cold | 13.8 ns | met |
-| mc_read | 0 errors | 0 | all | | met |
-| mc_test | 0 errors | 0 | all | worst split 2.6 mV (ss_cold) | met |
+| access_lp | 40 ns | 28.25 ns | ss_cold | 11.75 ns | met |
+| supply_lp | 30 uA at tt | 26.25 uA | tt | 3.75 uA | met |
+| peak_current | 30 uA | 35.83 uA | ss_cold | -5.83 uA | missed, pending |
+| write_p2ap | 20 ns | 6.25 ns | ss_cold | 13.75 ns | met |
+| mc_read | 0 errors | 0 | every corner | worst SN split 181 mV | met |
+| mc_test | 0 errors | 0 | every corner | worst TN split 9.5 mV (sf) | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
-| function | 0 wrong bits | 0 | all | | met |
+| function | 0 wrong bits | 0 | every corner | | met |
 | pm_clamp_fast, pm_clamp_lp | 60 deg | 89.1, 89.5 deg | ss_cold | 29 deg | met |
-| pm_conveyor_bl, pm_conveyor_sl | 60 deg | 89.5, 79.4 deg | ss_cold | 19 deg | met |
-| startup | 0 wrong results | 0 | all | | met |
-| supply_fast (reported) | none | 62.1 uA | tt | | stretch |
-| gnd_short_50k, read_0v9 (stretch) | 0, 40 ns | 0, 28.74 ns | ss_cold | | met |
+| pm_conveyor_bl | 60 deg | 104.6 deg | ff_hot | 44.6 deg | met |
+| pm_conveyor_sl | 60 deg | 80.1 deg | ss_cold | 20.1 deg | met |
+| startup | 0 wrong results | 0 | every corner | | met |
+| supply_fast (reported) | none | 62.2 uA | tt | | reported |
+| gnd_short_50k (stretch) | 0 misses | 0 | every corner | | met |
+| read_0v9 (stretch) | 40 ns | 28.74 ns | ss_cold | 11.3 ns | met |
 
 peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
 the read hold, and the fast-range P reference of that column then carries about 35 uA in reads. Every
