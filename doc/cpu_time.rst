@@ -90,7 +90,7 @@ last column says. A whole CI run prints its own wall time and CPU minutes.
      - 59 s
      - hand run
 
-The whole CI on a clean clone of this revision's predecessor took 1745 s of wall time and 116 CPU
-minutes on 8 cores, over the 100 CPU minutes it should stay under. mc_test (ten samples at five
-corners), mc_read and column_full take most of it. This revision moves mc_read to a 2 ns step, which
-ran all 50 samples without an error in `signoff sim` at each corner, and nothing else.
+The whole CI on a clean clone of this revision took 1538 s of wall time and 107.7 CPU minutes on
+8 cores, over the 100 CPU minutes it should stay under. mc_test (ten samples at five corners),
+mc_read and column_full take most of it. Decks that judge a read cannot move to reltol 1e-3, which
+would save about a third, because the latch then keeps Q after a P read that follows an AP read.

@@ -120,7 +120,9 @@ its runs and from a second reading of the landed netlists.
      - breaks mc_test, function
      - No presets. The latch's reference and the TN termination come from tnref, a buffer of VTN that
        sinks and sources 15 uA within 3.5 mV (tnref_check, hand runs at all five corners)
-     - mc_test prints vtn_swing_mv for each run, clean and with each short; tnref_check
+     - mc_test prints vtn_swing_mv for each run, clean and with each short: at most 15 mV in the clean
+       column over all 50 samples of the CI run, but up to about 80 mV in the short columns, which is
+       the read-hold lift of T8 carried into the test; tnref_check
    * - D10 TN's window stated, never held
      - A bare TN swung 0.33 to 1.1 V inside one Test 1
      - breaks mc_test, function
