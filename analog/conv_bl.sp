@@ -13,7 +13,7 @@ xgsrc gp VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
 xgdio gp gp VDD VDD sg13_lv_pmos w=1u l=2u
 xsg g TSTB gp VSS sg13_lv_nmos w=1u l=0.13u
 
-* BL driver and its copy, 35 uA at ss_cold with the gate 0.15 V above VSS
+* BL driver and its copy, for a cell plus the standing load (about 28 uA) with the gate near 0.3 V at ss_cold
 xmd BL g sd VDD sg13_lv_pmos w=8u l=2u
 xmc c g sc VDD sg13_lv_pmos w=8u l=2u
 
