@@ -68,9 +68,9 @@ last column says. A whole CI run prints its own wall time and CPU minutes.
    * - column_full (three columns)
      - 3.44 us
      - 1 ns
-     - 1e-3
-     - 508 s
-     - signoff sim; now at 1e-4, not timed alone
+     - 1e-4
+     - not timed alone at 1e-4
+     - 508 s in signoff sim at 1e-3; about 18 minutes of wall time in the CI run
    * - powerup
      - 2.43 us
      - 2 ns
