@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: setup column bench stim unit signoff test clean
+.PHONY: setup column bench stim layout plots crossings unit signoff test clean
 
 # Python packages the benches and tests import
 setup:
@@ -25,10 +25,22 @@ bench:
 stim:
 	$(PYTHON) benches/stimulus.py
 
+# read core GDS under build/layout (never committed)
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/readcore.py
+
+# layout pictures in doc/ (committed)
+plots: layout
+	klayout -zz -r layout/plot.py
+
+# block benches at the crossings of the supply, temperature and process ranges (outside CI)
+crossings:
+	benches/crossings.sh
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

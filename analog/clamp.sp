@@ -15,8 +15,8 @@ xin1 fold1 vrd tail tail sg13_lv_pmos w=4u l=0.5u ng=2
 xin2 fold2 vrep tail tail sg13_lv_pmos w=4u l=0.5u ng=2
 
 * folding sinks and cascodes
-xsink1 fold1 VBN VSS VSS sg13_lv_nmos w=0.8u l=2u
-xsink2 fold2 VBN VSS VSS sg13_lv_nmos w=0.8u l=2u
+xsink1 fold1 VBN VSS VSS sg13_lv_nmos w=0.8u l=2u ng=2
+xsink2 fold2 VBN VSS VSS sg13_lv_nmos w=0.8u l=2u ng=2
 xcas1 out1 vcn fold1 VSS sg13_lv_nmos w=2u l=0.5u
 xcas2 VG vcn fold2 VSS sg13_lv_nmos w=2u l=0.5u
 

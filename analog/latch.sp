@@ -7,11 +7,11 @@ xsaeb saeb SAE VDD VSS sg13g2_inv_1
 xt1b t1b T1 VDD VSS sg13g2_inv_1
 
 * tail and test pair select
-xtail src saeb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-xseltst stst RD src VDD sg13_lv_pmos w=8u l=0.13u ng=2
-xselt2 st2 T1 stst VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xtail src saeb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
+xseltst stst RD src VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xselt2 st2 T1 stst VDD sg13_lv_pmos w=8u l=0.13u ng=4
 * Test 1 needs no RD term because T1 is low in read
-xselt1 st1 t1b src VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xselt1 st1 t1b src VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * input pairs, side a high gives Q = 1
 * The read pair is never deselected. In test SN is equalized to VSN, which floats up with the

@@ -1,6 +1,7 @@
 * clamp_loop: clamp OTA loop gain at the read operating point, both ranges
 .include analog/cell.sp
 .include analog/refcells.sp
+.include analog/bias.sp
 
 .param rng=1 crep=1 cvg=1e-21
 vdd vdd 0 {vdd}

@@ -1,0 +1,138 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast devices
+with hot, high supply and best-case passives. The specification's ranges (1.08 to 1.32 V, -40 to
+85 C) also allow the pairings below, which no corner covers. Each block bench was run once at each of
+them, outside CI, with `make crossings` (benches/crossings.sh), on the schematic. Every block kept
+working at every crossing, so no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Resistors, capacitors
+     - Supply
+     - Temperature
+   * - ss_cold_typ
+     - ss
+     - typical
+     - 1.08 V
+     - -40 C
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 1.08 V
+     - 85 C
+   * - ff_wcs
+     - ff
+     - wcs
+     - 1.32 V
+     - 85 C
+   * - ss_bcs
+     - ss
+     - bcs
+     - 1.08 V
+     - -40 C
+
+Figures
+-------
+
+The read_fast access times are the three reads of its walk (P after idle, AP after P, P after AP).
+Its limit is the column's access_fast row (10 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_typ
+     - ff_hot_low
+     - ff_wcs
+     - ss_bcs
+   * - clamp_loop pm_fast_deg
+     - 89.1
+     - 90.3
+     - 90.0
+     - 89.1
+   * - clamp_loop pm_lp_deg
+     - 89.5
+     - 91.1
+     - 90.7
+     - 89.5
+   * - clamp_loop vg_headroom_v
+     - 0.433
+     - 0.618
+     - 0.811
+     - 0.457
+   * - conveyor_loop pm_bl_deg
+     - 112.0
+     - 103.3
+     - 113.5
+     - 113.1
+   * - conveyor_loop pm_sl_deg
+     - 94.6
+     - 103.9
+     - 100.3
+     - 95.8
+   * - tnref_check pm_deg
+     - 101.0
+     - 110.5
+     - 102.1
+     - 106.1
+   * - tnref_check settle_ns
+     - 5.76
+     - 2.50
+     - 2.15
+     - 5.69
+   * - tnref_check vtnb_error_mv
+     - 3.00
+     - 3.64
+     - 3.15
+     - 3.17
+   * - tnref_check idd_on_ua (test)
+     - 21.1
+     - 27.0
+     - 28.3
+     - 21.1
+   * - latch_check errors, t_decide_ns
+     - 0, 1.07
+     - 0, 0.53
+     - 0, 0.34
+     - 0, 1.07
+   * - ctrl_check errors, t_wl_ns
+     - 0, 0.40
+     - 0, 0.25
+     - 0, 0.17
+     - 0, 0.40
+   * - ctrl_check t_sae_fast_ns, t_sae_lp_ns
+     - 5.86, 25.4
+     - 4.45, 20.8
+     - 5.93, 29.3
+     - 5.47, 23.5
+   * - write errors, t_switch_ns
+     - 0, 6.16
+     - 0, 5.92
+     - 0, 5.89
+     - 0, 6.26
+   * - write ap2p_ua (write current)
+     - 20.4
+     - 27.0
+     - 36.7
+     - 20.4
+   * - read_fast errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - read_fast access_ns
+     - 6.35, 6.59, 6.26
+     - 4.80, 5.03, 4.74
+     - 6.11, 4.94, 6.08
+     - 5.98, 6.30, 5.89
+
+What was not run: bias and refmirror have no bench of their own and were exercised only through
+read_fast. conveyor_check was left out because its DC sweep at ff_hot is not understood yet (see
+the pending list). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, below the
+5.1 ns of the fastest sign-off corner that core_read uses for its strobe, and read_fast still reads
+every state there.
