@@ -14,11 +14,11 @@ setup:
 	$(PYTHON) -c 'import pytest'
 
 # main job: the sixteen-row walk at the typical corner
-column: setup
+column: setup layout
 	signoff sim signoff/glacol.toml column_full --corner tt
 
 # one bench at one corner while designing
-bench:
+bench: layout
 	signoff sim signoff/glacol.toml $(BENCH) --corner $(CORNER)
 
 # input walks of the column benches (generated, committed)

@@ -37,8 +37,10 @@ xt1 vt1 VBP VDD VDD sg13_lv_pmos w=16u l=2u
 xsen1 s1 TSTB vt1 VDD sg13_lv_pmos w=2u l=0.13u
 xi1p d1 SL s1 VDD sg13_lv_pmos w=8u l=1u
 xi1n f VSLT s1 VDD sg13_lv_pmos w=8u l=1u
-xl1d d1 d1 foot VSS sg13_lv_nmos w=2u l=4u
-xl1o f d1 foot VSS sg13_lv_nmos w=2u l=4u
+* Short, wide loads keep the output device saturated with f near 0.13 V, where the sink sits at
+* ff_hot with little current; at w=2u l=4u SL fell 100 mV below VSLT there.
+xl1d d1 d1 foot VSS sg13_lv_nmos w=4u l=1u
+xl1o f d1 foot VSS sg13_lv_nmos w=4u l=1u
 
 * Miller compensation across the sink, nulling resistance near 1/gm of the sink at its standing current
 * Switched with TST, so SL is not slowed after a read or a write. Outside test the far plate

@@ -58,7 +58,7 @@ xnb13 VSS wl13 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=15
 xnb14 VSS wl14 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=15
 xnb15 VSS wl15 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=15
 
-* estimated wire loads
+* estimated wire loads on the nets between blocks (the drawn blocks bring their own)
 cw_bl bl VSS 30f
 cw_sl sl VSS 30f
 cw_blrp blrp VSS 5f

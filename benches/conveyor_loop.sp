@@ -28,6 +28,10 @@ xload qb q vdd 0 sg13g2_buf_1
 * 200 kOhm supply short on an unselected row: it takes most of the BL standing current at idle
 rdefect_sup xdut.xc5.nx vdd {rsup}
 
+* rshunt 1 GOhm (0.4 nA at the test levels, about 1 % on the amplifier outputs) lets the operating
+* point converge at ff with worst-case resistors, where 1e12 found none with the cell on.
+* Each ac starts from an empty plot, so an analysis that fails leaves no vectors to measure and
+* its state is not counted; the margins print only when all eight loops crossed.
 * Each half of a loop is measured with the other end held by AC through 1 F, which leaves the
 * operating point alone; the loop gain is the product of the two halves.
 cinjbl xdut.bl injbl 1e-21
@@ -39,7 +43,7 @@ vinjsl injsl 0 dc 0 ac 1
 cinjf xdut.xcsl.f injf 1e-21
 vinjf injf 0 dc 0 ac 1
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e9 noopiter
 .control
 let pm_bl = 360
 let pm_sl = 360
@@ -60,11 +64,13 @@ foreach state 0 1 2 3
 
   * BL loop
   alter cinjbl = 1
+  setplot new
   ac dec 20 10k 10g
   set first = $curplot
   let half1 = v(xdut.xcbl.g)
   alter cinjbl = 1e-21
   alter cinjg = 1
+  setplot new
   ac dec 20 10k 10g
   let loop = -{$first}.half1 * v(xdut.bl)
   let mag = abs(loop)
@@ -84,11 +90,13 @@ foreach state 0 1 2 3
   * SL loop
   alter cinjg = 1e-21
   alter cinjsl = 1
+  setplot new
   ac dec 20 10k 10g
   set first = $curplot
   let half1 = v(xdut.xcsl.f)
   alter cinjsl = 1e-21
   alter cinjf = 1
+  setplot new
   ac dec 20 10k 10g
   let loop = -{$first}.half1 * v(xdut.sl)
   let mag = abs(loop)

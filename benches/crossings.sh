@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-decks=${*:-clamp_loop conveyor_loop tnref_check latch_check ctrl_check write read_fast}
+decks=${*:-clamp_loop conveyor_loop conveyor_check tnref_check latch_check ctrl_check write read_fast}
 
 # name: devices, resistors, capacitors, supply, temperature
 crossings="

@@ -21,7 +21,7 @@ rdefect_gnd xdut.xc0.nx 0 {rgnd}
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr) v(xdut.vtn)
-tran 100p 300n 0 1n
+tran 100p 300n 0 2n
 wrdata wave_clean.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 * VTN from the first word line on, which the TN reference must leave alone
 meas tran vtn_hi_clean max v(xdut.vtn) from=44n
@@ -32,7 +32,7 @@ echo "vtn_swing_mv = $&vtn_swing_mv"
 * A short flags every row of its column, so each short run stops after its own test.
 alterparam rsup=200k
 reset
-tran 100p 158n 0 1n
+tran 100p 158n 0 2n
 wrdata wave_sup200k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_sup max v(xdut.vtn) from=44n
 meas tran vtn_lo_sup min v(xdut.vtn) from=44n
@@ -41,7 +41,7 @@ echo "vtn_swing_mv = $&vtn_swing_mv"
 alterparam rsup=1e12
 alterparam rgnd=20k
 reset
-tran 100p 92n 0 1n
+tran 100p 92n 0 2n
 wrdata wave_gnd20k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_gnd max v(xdut.vtn) from=44n
 meas tran vtn_lo_gnd min v(xdut.vtn) from=44n
@@ -49,7 +49,7 @@ let vtn_swing_mv = 1000*(vtn_hi_gnd - vtn_lo_gnd)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 alterparam rgnd=50k
 reset
-tran 100p 92n 0 1n
+tran 100p 92n 0 2n
 wrdata wave_gnd50k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_gnd50 max v(xdut.vtn) from=44n
 meas tran vtn_lo_gnd50 min v(xdut.vtn) from=44n

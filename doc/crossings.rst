@@ -51,30 +51,45 @@ Its limit is the column's access_fast row (10 ns).
      - ff_wcs
      - ss_bcs
    * - clamp_loop pm_fast_deg
-     - 89.1
-     - 90.3
-     - 90.0
-     - 89.1
+     - 88.8
+     - 90.8
+     - 90.5
+     - 88.7
    * - clamp_loop pm_lp_deg
-     - 89.5
-     - 91.1
-     - 90.7
-     - 89.5
+     - 89.1
+     - 91.7
+     - 91.3
+     - 89.1
    * - clamp_loop vg_headroom_v
      - 0.433
-     - 0.618
-     - 0.811
+     - 0.616
+     - 0.809
      - 0.457
    * - conveyor_loop pm_bl_deg
-     - 112.0
-     - 103.3
-     - 113.5
-     - 113.1
+     - 112.3
+     - 103.4
+     - 116.1
+     - 113.2
    * - conveyor_loop pm_sl_deg
-     - 94.6
-     - 103.9
-     - 100.3
-     - 95.8
+     - 94.1
+     - 91.2
+     - 101.7
+     - 97.1
+   * - conveyor_check bl_error_mv, sl_error_mv
+     - 7.29, 9.09
+     - 8.07, 24.04
+     - 12.08, 25.24
+     - 7.93, 8.81
+   * - conveyor_check copy error % at 18 uA (BL, SL)
+     - -0.96, -0.83
+     - -0.71, -0.57
+     - -0.74, -0.49
+     - -0.95, -0.81
+   * - conveyor_check supply outside test, uA (BL, SL)
+     - 1.01, 1.34
+     - 1.45, 1.48
+     - 1.51, 1.52
+     - 1.01, 1.32
    * - tnref_check pm_deg
      - 101.0
      - 110.5
@@ -96,10 +111,10 @@ Its limit is the column's access_fast row (10 ns).
      - 28.3
      - 21.1
    * - latch_check errors, t_decide_ns
-     - 0, 1.07
+     - 0, 1.06
      - 0, 0.53
      - 0, 0.34
-     - 0, 1.07
+     - 0, 1.06
    * - ctrl_check errors, t_wl_ns
      - 0, 0.40
      - 0, 0.25
@@ -111,10 +126,10 @@ Its limit is the column's access_fast row (10 ns).
      - 5.93, 29.3
      - 5.47, 23.5
    * - write errors, t_switch_ns
-     - 0, 6.16
+     - 0, 6.22
      - 0, 5.92
-     - 0, 5.89
-     - 0, 6.26
+     - 0, 5.88
+     - 0, 6.20
    * - write ap2p_ua (write current)
      - 20.4
      - 27.0
@@ -126,13 +141,16 @@ Its limit is the column's access_fast row (10 ns).
      - 0
      - 0
    * - read_fast access_ns
-     - 6.35, 6.59, 6.26
-     - 4.80, 5.03, 4.74
-     - 6.11, 4.94, 6.08
-     - 5.98, 6.30, 5.89
+     - 6.35, 6.58, 6.27
+     - 4.79, 5.03, 4.74
+     - 6.11, 6.33, 6.08
+     - 5.97, 6.29, 5.89
 
 What was not run: bias and refmirror have no bench of their own and were exercised only through
-read_fast. conveyor_check was left out because its DC sweep at ff_hot is not understood yet (see
-the pending list). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, below the
-5.1 ns of the fastest sign-off corner that core_read uses for its strobe, and read_fast still reads
-every state there.
+read_fast. conveyor_check's error is the worst over a 0 to 25 uA sweep, which at ff is the
+no-load end, and its supply figures are for TST low. conveyor_loop first found no operating point
+with the cell on at ff_wcs (the solver diverged, while 84 C or 1.31 V converged); it now runs with
+rshunt 1 GOhm, and its figures above come from that deck (at tt it gives 115.3 and 101.6 degrees,
+`signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). The sense timer's fast-range
+delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the fastest sign-off corner that core_read
+uses for its strobe, and read_fast still reads every state there.

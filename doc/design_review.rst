@@ -55,7 +55,7 @@ Review of the plan
      - ngspice caps its step at TSTEP without TMAX, about 490 CPU minutes for CI
      - breaks the CI time limit
      - Every deck sets TMAX for its measurement, and mc_test, peak, supply and write run at reltol
-       1e-3 (decks that judge a read stay at 1e-4). Each deck's CPU time at tt is in doc/cpu_time.rst.
+       1e-3 (decks that judge a read stay at 1e-4). Each deck's CPU time at tt is in Deck run times.
      - .ci/run prints its wall time and CPU minutes
    * - D8 ladder taps move 9 % with rppd
      - At ss_cold every tap is 9 % high, which tightens conv_bl and the TN window
@@ -96,9 +96,12 @@ Second reading of the plan
    * - R2 no DRC or LVS of the drawn read core
      - A drawn clamp with a spacing error still reads in time, and no row looks at the layout
      - can pass an unmakeable core
-     - A configuration of kind analog for the read core with DRC, LVS and extraction, whose extracted
-       netlist read_fast and mc_read use
-     - not built yet, listed in signoff/pending (read_core_layout)
+     - signoff/readcore.toml, of kind analog, checks DRC, LVS and extraction of clamp, refmirror and
+       latch as layout/readcore.py draws them, and runs core_read and core_loop on the extracted core.
+       glacol.toml gives the three blocks their layouts, so every column bench, access_fast and
+       mc_read among them, simulates the netlist extracted in the same run.
+     - signoff run signoff/readcore.toml (DRC, LVS, core_read, core_loop), and the planted layout
+       fault latch_test_pair_swapped caught by LVS
 
 Review of the first landing
 ---------------------------
@@ -149,7 +152,8 @@ its runs and from a second reading of the landed netlists.
      - The parked driver gate conducted backwards through the amplifier's VBLT input into its mirror
      - breaks supply_lp
      - A footer cuts the amplifier loads outside test, and headers cut the driver and copy
-     - supply (supply_lp 26.2 uA at tt)
+     - supply (supply_lp 26.2 uA at tt); conveyor_check prints each conveyor's supply with TST low
+       (bl_idle_ua, sl_idle_ua: 1.28 and 1.40 uA at tt, schematic)
    * - the peak figure included a write
      - peak's 51.3 uA was the AP to P write of row 2
      - wrong figure
@@ -200,7 +204,7 @@ without simulation.
      - A 20 kOhm TN moves 20 to 50 mV at the strobe while a buffered reference moves little
      - breaks mc_test
      - The latch's reference comes through a matched 20 kOhm resistor, and both nodes carry about
-       0.3 pF. An earlier try with 37 fF on the reference still failed at ss_cold (doc/failures.rst).
+       0.3 pF. An earlier try with 37 fF on the reference still failed at ss_cold (Design failures).
      - mc_test at ss_cold
    * - T4 the supply budget had no test-path entry
      - Standing loads, buffer and amplifiers left on in read would add 40 uA
@@ -223,10 +227,41 @@ without simulation.
      - breaks the CI time limit
      - Each short run of mc_test stops after its own test, tests strobe at 40 ns, and mc_test and peak
        run at reltol 1e-3
-     - doc/cpu_time.rst, .ci/run
+     - Deck run times, .ci/run
    * - T8 a supply short lifts the ladder in read
      - Found in peak at tt: the read hold returns the short's 3.8 uA to the VRD tap, the whole ladder
        rises by 0.16 V, and the fast-range P reference carries 34.8 uA
      - breaks peak_current
-     - Not fixed. The hold needs a source that can sink the short's current without moving the taps.
+     - Not fixed after three attempts (Attempts at missed limits). A hold on VSS meets the row but breaks every
+       read. A hold amplifier that sinks 5 uA at the read level would have to draw its bias from the
+       3.7 uA left under supply_lp at tt, and none was tried.
      - peak, listed in signoff/pending
+
+Findings of the drawn core
+--------------------------
+
+These came from the extracted read core and from block benches run by hand while the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1 the drawn latch had a built-in offset
+     - With the first extracted latch, mc_test flagged good cells in Test 2 at sf and latch_check got
+       2 to 3 of its 12 decisions at 10 mV wrong; the schematic made none
+     - breaks mc_test, function
+     - saeb inverter on the axis, saeb up both sides, cross-coupling lines twisted at the axis, T1 and
+       t1b moved off outb (Design failures, Extracted latch with a built-in offset)
+     - latch_decisions, a row of signoff/readcore.toml on the extracted latch at its three corners
+   * - L2 SL regulated 100 mV low at ff_hot
+     - conveyor_check at ff_hot with no load: the SL amplifier's NMOS load mirror left its output
+       device in triode with the sink's gate near 0.14 V
+     - margin of Test 1 and Test 2
+     - Load mirror w=4u l=1u instead of w=2u l=4u: 19 mV at ff_hot, 11 mV at tt
+       (Design failures, SL below its level at ff_hot)
+     - conveyor_check, run by hand only; conveyor_loop and mc_test in CI
+

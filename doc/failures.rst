@@ -108,3 +108,33 @@ With a 1 ns step limit, mc_read stopped at 171 ns in sample 10 at fs with "times
 input buffer (CI run). The same sample finished with a 0.5 ns or a 2 ns limit, or with abstol 1e-11,
 and with a 2 ns limit all 50 samples ran without an error (`signoff sim` at each corner), so mc_read
 now steps at up to 2 ns.
+
+SL below its level at ff_hot
+----------------------------
+
+conveyor_check, run by hand at ff_hot, found SL 104 mV below VSLT with no load current and 37 mV below
+it at 18 uA. There the SL sink needs its gate f at about 0.14 V, and the amplifier's NMOS load mirror
+(w=2u l=4u, about 0.28 V of saturation voltage at 12 uA and 85 C) left its output device in triode,
+so the loop gain collapsed. The loads are now w=4u l=1u, and the error is 19 mV at ff_hot and 11 mV
+at tt with no load (conveyor_check, hand runs on the schematic). BL shows the same at its other end,
+30 mV above VBLT with no load at ff_hot, because the PMOS input pair cannot lift the driver's gate
+near VDD - |Vtp|. It falls to 2.5 mV at 18 uA, which is where a test runs, and a smaller driver that
+cured it at ff_hot put 50 mV of error on BL at ss_cold, so conv_bl was left as it is.
+
+Extracted latch with a built-in offset
+--------------------------------------
+
+The first drawn latch passed DRC, LVS and core_read, but with its extracted netlist mc_test flagged
+good cells in Test 2 at sf and latch_check got 3 of its 12 decisions wrong at every corner. saeb, which
+falls at every strobe, coupled 0.61 fF into outa and only 0.10 fF into outb, because the saeb inverter
+sat beside the NOR whose input is outa. Deleting those capacitors alone from the extracted netlist gave
+0 errors. Moving the saeb inverter to the axis alone still left 2 errors at tt: the cross-coupling line
+of outa ran nearer the reset gates' saeb line than that of outb (0.48 against 0.13 fF), and T1 ran
+along outb's NOR input (0.64 fF of extra load on outb). The layout script now puts the saeb inverter on
+the axis between the two NOR gates, runs saeb up both sides of the centre, twists the cross-coupling
+lines at the axis so each net spends half its length on each track, takes T1 across on Metal4 to the
+mirror place of RD, and mirrors the t1b trunk with a VSS stub. Extracted, saeb then couples 0.240 fF
+into outa and 0.256 fF into outb, the two nodes carry 5.01 and 5.03 fF of wiring, and latch_check
+makes no error at tt, ss_cold and ff_hot (`signoff sim signoff/readcore.toml latch_check`, extracted).
+latch_check runs on the extracted latch in signoff/readcore.toml as the row latch_decisions, so a
+one-sided layout fails there.

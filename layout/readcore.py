@@ -734,15 +734,17 @@ def draw_latch():
             dict(tail=tail, selt1=selt1, selt2=selt2, seltst=seltst).items()}
     gate_pad(blk, rstp, "top")
 
-    # centre trunks (Metal3)
-    xsrc, xstst, xsaeb, xt1b, xt1, xrd = -0.45, 0.45, -1.05, 1.05, 1.55, -1.55
+    # centre trunks (Metal3); saeb, which falls at every strobe, runs up both sides alike so that
+    # outa and outb see the same coupling from it
+    xsrc, xstst, xsaeb, xt1b, xt1, xrd = -0.45, 0.45, 1.05, 2.05, 1.55, -1.55
 
     # tail sources straight up into the tap rail
     sd = tail["sd"]
     for s in sd[0::2]:
         blk.box(M1, s.left, s.top, s.right, ytap + 0.1)
     blk.via(xsrc, T(y1, 0), M2, M3)
-    via13(blk, xsaeb, G(y1))
+    for s in (-1, 1):
+        via13(blk, s * xsaeb, G(y1))
 
     sd = selt1["sd"]
     strap(blk, sd[0::2], T(y2, 2), xsrc)
@@ -834,19 +836,38 @@ def draw_latch():
         stripes = half[-1][key]["sd"][0::2] + centre["sd"][1::2] + half[1][key]["sd"][0::2]
         strap(blk, stripes, T(yrow, 0))
 
-    # cross-coupling in the channel: outa on ya, outb on yb
-    for s, y in ((-1, ya), (1, yb)):
+    # cross-coupling in the channel, twisted at the axis: each drain leaves on ya and reaches the
+    # other side's gates on yb, so outa and outb run the same length beside every other wire
+    # (untwisted, outa alone ran next to the saeb line and took 0.35 fF more from it)
+    ym = (ya + yb) / 2
+    for s in (-1, 1):
         xo = mid(half[s]["cp"]["out"][1])
         xg = mid(half[-s]["cp"]["gates"][0])
-        blk.via(xo, y, M2, M3)
-        blk.via(xg, y, M1, M2)
-        wire(blk, M2, xo, y, xg, y)
+        blk.via(xo, ya, M2, M3)
+        blk.via(xg, yb, M1, M2)
+    xo_a = mid(half[-1]["cp"]["out"][1])
+    xo_b = mid(half[1]["cp"]["out"][1])
+    xg_a = mid(half[-1]["cp"]["gates"][0])
+    xg_b = mid(half[1]["cp"]["gates"][0])
+    # outb stays on Metal2
+    wire(blk, M2, xo_b, ya, 0, ya)
+    wire(blk, M2, 0, ya, 0, yb)
+    wire(blk, M2, 0, yb, xg_a, yb)
+    # outa passes under it on Metal1, between the two tracks and away from the Metal3 trunks
+    wire(blk, M2, xo_a, ya, -0.5, ya)
+    blk.via(-0.5, ya, M1, M2)
+    wire(blk, M1, -0.5, ya, -0.5, ym, 0.26)
+    wire(blk, M1, -0.5, ym, 0.5, ym, 0.26)
+    wire(blk, M1, 0.5, ym, 0.5, yb, 0.26)
+    blk.via(0.5, yb, M1, M2)
+    wire(blk, M2, 0.5, yb, xg_b, yb)
 
     # reset gates on one Metal2 line
     yg = yn + 1.29
     blk.via(0, yg, M1, M2)
     wire(blk, M2, -4.615, yg, 4.615, yg)
-    blk.via(xsaeb, yg, M2, M3)
+    for s in (-1, 1):
+        blk.via(s * xsaeb, yg, M2, M3)
 
     # supplies: tap rail on top, NWell over the PMOS rows, VDD straps at the sides
     blk.place(pcell("ntap1", w="12u", l="1u"), -6.0, ytap)
@@ -859,46 +880,72 @@ def draw_latch():
         via13(blk, s * 6.4, ybot)
         wire(blk, M3, s * 6.4, ybot, s * 6.4, ytap + 0.5)
 
-    # SR latch and control inverters below the core, flipped onto the VSS rail
-    blk.place(stdcell("sg13g2_inv_1"), -3.36, 0, 0, True)
-    blk.place(stdcell("sg13g2_nor2_1"), -1.92, 0, 0, True)
-    blk.place(stdcell("sg13g2_nor2_1"), 1.92, 0, 2)
-    blk.place(stdcell("sg13g2_inv_1"), 3.36, 0, 2)
+    # SR latch and control inverters below the core, flipped onto the VSS rail: nor a, the saeb
+    # inverter on the axis, nor b mirrored from a, then the t1b inverter, whose output is static
+    # while the latch decides
+    xn = 2.64                     # outer edge of each nor
+    blk.place(stdcell("sg13g2_nor2_1"), -xn, 0, 0, True)
+    blk.place(stdcell("sg13g2_inv_1"), -0.72, 0, 0, True)
+    blk.place(stdcell("sg13g2_nor2_1"), xn, 0, 2)
+    blk.place(stdcell("sg13g2_inv_1"), xn + 1.44, 0, 2)
     ypin = -1.685
+    xa, xb = xn - 0.515, xn - 1.41     # each nor's A (outa, outb) and B/Y columns, from the axis
 
     for s in (-1, 1):
         # outa/outb to the nor inputs
         xo = mid(half[s]["cp"]["out"][1])
         blk.via(xo, -1.0, M2, M3)
-        blk.via(s * 1.405, ypin, M1, M2)
-        wire(blk, M2, xo, -1.0, s * 1.405, -1.0)
-        wire(blk, M2, s * 1.405, -1.0, s * 1.405, ypin)
-        # inverter outputs saeb and t1b up the centre
-        blk.via(s * 2.39, -2.2, M1, M2)
-        wire(blk, M2, s * 2.39, -2.2, s * 1.05, -2.2)
-        blk.via(s * 1.05, -2.2, M2, M3)
-    wire(blk, M3, xsaeb, -2.2, xsaeb, G(y1))
+        blk.via(s * xa, ypin, M1, M2)
+        wire(blk, M2, xo, -1.0, s * xa, -1.0)
+        wire(blk, M2, s * xa, -1.0, s * xa, ypin)
+
+    # saeb from the inverter on the axis up both centre trunks
+    ysb = -0.85
+    blk.via(0.25, ysb, M1, M2)
+    wire(blk, M2, -xsaeb, ysb, xsaeb, ysb)
+    for s in (-1, 1):
+        blk.via(s * xsaeb, ysb, M2, M3)
+        wire(blk, M3, s * xsaeb, ysb, s * xsaeb, G(y1))
+    # SAE in on Metal4, clear of the Q and qb crossing
+    xsae = -0.25
+    via13(blk, xsae, ypin)
+    blk.via(xsae, ypin, M3, M4)
+    blk.box(M3, xsae - 0.15, ypin - 0.25, xsae + 0.15, ypin + 0.25)
+    blk.pin("SAE", M4, xsae - 0.15, ybot - 0.42, xsae + 0.15, ypin)
+
+    # t1b from its inverter to selt1, with a VSS stub at the mirror place: both are quiet while the
+    # latch decides, so outa and outb take the same load from them
+    xy = xn + 1.44 - 0.97
+    blk.via(xy, -2.2, M1, M2)
+    wire(blk, M2, xy, -2.2, xt1b, -2.2)
+    blk.via(xt1b, -2.2, M2, M3)
     wire(blk, M3, xt1b, -2.2, xt1b, G(y2))
+    via13(blk, -xt1b, 0.0)
+    wire(blk, M3, -xt1b, -2.2, -xt1b, G(y2))
 
-    # T1 to its inverter and to selt2
-    via13(blk, 2.89, ypin)
-    wire(blk, M3, 2.89, ypin, xt1, ypin)
-    wire(blk, M3, xt1, ypin, xt1, G(y3))
-    blk.pin("T1", M3, 2.79, ybot - 0.42, 2.99, ypin)
-    via13(blk, -2.89, ypin)
-    blk.pin("SAE", M3, -2.99, ybot - 0.42, -2.79, ypin)
+    # T1 from its inverter's input to selt2, at the mirror place of RD; it crosses to the centre on
+    # Metal4, below outb's input
+    xti = xn + 1.44 - 0.47
+    yt1 = -2.45
+    via13(blk, xti, ypin)
+    wire(blk, M3, xti, ypin, xti, yt1)
+    blk.via(xti, yt1, M3, M4)
+    wire(blk, M4, xti, yt1, xt1, yt1)
+    blk.via(xt1, yt1, M3, M4)
+    wire(blk, M3, xt1, yt1, xt1, G(y3))
+    blk.pin("T1", M3, xti - 0.1, ybot - 0.42, xti + 0.1, ypin)
 
-    # Q and qb crossing
-    blk.via(-0.51, -2.45, M1, M2)
-    blk.via(0.51, ypin, M1, M2)
-    wire(blk, M2, -0.51, -2.45, 0.51, -2.45)
-    wire(blk, M2, 0.51, -2.45, 0.51, ypin)
-    wire(blk, M2, -0.1, -2.45, -0.1, ybot - 0.32)
-    blk.pin("Q", M2, -0.2, ybot - 0.42, 0.0, ybot + 0.2)
-    via13(blk, 0.51, -3.0, True)
-    via13(blk, -0.51, ypin)
-    wire(blk, M3, 0.51, -3.0, -0.51, -3.0)
-    wire(blk, M3, -0.51, -3.0, -0.51, ypin)
+    # Q and qb crossing over the saeb inverter
+    blk.via(-xb, -2.45, M1, M2)
+    blk.via(xb, ypin, M1, M2)
+    wire(blk, M2, -xb, -2.45, xb, -2.45)
+    wire(blk, M2, xb, -2.45, xb, ypin)
+    wire(blk, M2, -0.6, -2.45, -0.6, ybot - 0.32)
+    blk.pin("Q", M2, -0.7, ybot - 0.42, -0.5, ybot + 0.2)
+    via13(blk, xb, -3.0, True)
+    via13(blk, -xb, ypin)
+    wire(blk, M3, xb, -3.0, -xb, -3.0)
+    wire(blk, M3, -xb, -3.0, -xb, ypin)
 
     # inputs at the top
     for net, x in (("SN", -3.75), ("VSN", 3.75), ("RD", xrd)):

@@ -77,7 +77,7 @@ with its margin to the limit.
 peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
 the read hold, and the fast-range P reference of that column then carries about 35 uA in reads. Every
 read and test of a clean column and every test of a short column stays under 25 uA. The cause and the
-attempts are in doc/attempts.rst and the review table (doc/design_review.rst). The model, the
+attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the design review ([doc/design_review.rst](doc/design_review.rst)). The model, the
 sequencer with its flow, the drawn read core and the datasheet are not built yet, and every part that
 is missing stands in signoff/pending.
 
