@@ -25,7 +25,7 @@ xnx WL XB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends wldrv
 
 .subckt ctrl A0 A1 A2 A3 WLEN OP0 OP1 DIN RANGE STB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR WLRB SAE RD T1 TST TSTB T1B CLON CLONB
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR WLRB SAE RD T1 TST TSTB T1B CLON CLONB EQB
 + HRD HRDB HT HTB TEN TENB RNG RNGB WBHB WBL WSHB WSL VBN VBP VDD VSS
 
 * address complements
@@ -83,6 +83,12 @@ xwlr WLR WLRB VDD VSS sg13g2_inv_2
 * idle holds and enables
 xclonb CLONB RD WLEN VDD VSS sg13g2_nand2_1
 xclon CLON CLONB VDD VSS sg13g2_inv_1
+* SN equalizer enable: CLONB delayed by two kit delay cells (about 0.7 ns at tt, 1 ns at ss_cold).
+* The cell leg's drain, idle at the BL level, shares its charge with SN when CLON rises; with the
+* equalizer still on, VSN's diode side restores SN before the split starts. Released with CLON,
+* the extracted core's SN fell 0.27 V and an AP read at ff_hot strobed 46 mV on the wrong side.
+xeqd1 eqd1 CLONB VDD VSS sg13g2_dlygate4sd3_1
+xeqd2 EQB eqd1 VDD VSS sg13g2_dlygate4sd3_1
 xhrd HRD OP0 OP1 WLEN VDD VSS sg13g2_nor3_1
 xhrdb HRDB HRD VDD VSS sg13g2_inv_1
 xht HT TSTB WLEN VDD VSS sg13g2_nor2_1

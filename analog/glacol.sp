@@ -26,12 +26,12 @@ xref blrp blra wlr VSS refcells
 xbias IBIAS vbn vbp vr1 vr2 vblt vslt vtn VDD VSS bias
 xctl A0 A1 A2 A3 WLEN OP0 OP1 DIN RANGE STB
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb
++ wlr wlrb sae rd t1 tst tstb t1b clon clonb eqb hrd hrdb ht htb ten tenb rng rngb
 + wbhb wbl wshb wsl vbn vbp VDD VSS ctrl
 
 * read path
 xclamp bl blrp blra sn vsn vr1 vr2 rng rngb clon clonb hrd hrdb wlrb vbn vbp VDD VSS clamp
-xrm vsn sn clonb vbn vbp VDD VSS refmirror
+xrm vsn sn eqb vbn vbp VDD VSS refmirror
 xlat sn vsn tn vtnr rd t1 sae Q VDD VSS latch
 
 * test path and write driver

@@ -1,6 +1,6 @@
 * Glacol reference mirror
 
-.subckt refmirror VSN SN CLONB VBN VBP VDD VSS
+.subckt refmirror VSN SN EQB VBN VBP VDD VSS
 
 * cascode bias
 xbsrc vcp VBN VSS VSS sg13_lv_nmos w=0.4u l=2u
@@ -20,9 +20,9 @@ xcasc2 VSN vcp x2 VDD sg13_lv_pmos w=8u l=0.5u
 xmain3 x3 VSN VDD VDD sg13_lv_pmos w=6u l=1u
 xcasc3 SN vcp x3 VDD sg13_lv_pmos w=8u l=0.5u
 
-* SN equalizer
+* SN equalizer, on while EQB is high: between reads, and for the first ns of a read (ctrl delays EQB)
 * It carries the output unit's current between reads, so the NMOS is wide for VSN near 0.45 V at 1.08 V
-xclon clon CLONB VDD VSS sg13g2_inv_1
-xeqn SN CLONB VSN VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xclon clon EQB VDD VSS sg13g2_inv_1
+xeqn SN EQB VSN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xeqp SN clon VSN VDD sg13_lv_pmos w=4u l=0.13u
 .ends refmirror

@@ -25,6 +25,9 @@ xbwlr wlr wlen_src vdd 0 sg13g2_buf_2
 xbwlrb wlrb wlen_src vdd 0 sg13g2_inv_1
 xbclon clon wlen_src vdd 0 sg13g2_buf_1
 xbclonb clonb wlen_src vdd 0 sg13g2_inv_1
+* the SN equalizer's release, delayed as the column's mode logic delays it
+xbeqd1 eqd1 clonb vdd 0 sg13g2_dlygate4sd3_1
+xbeqd2 eqb eqd1 vdd 0 sg13g2_dlygate4sd3_1
 xbhrd hrd wlen_src vdd 0 sg13g2_inv_1
 xbhrdb hrdb wlen_src vdd 0 sg13g2_buf_1
 xbsae sae sae_src vdd 0 sg13g2_buf_2
@@ -61,7 +64,7 @@ cw_vsn vsn 0 5f
 
 * the read core, with the latch's test inputs parked on VTN
 xclamp bl blrp blra sn vsn vr1 vr2 rng rngb clon clonb hrd hrdb wlrb vbn vbp vdd 0 clamp
-xrm vsn sn clonb vbn vbp vdd 0 refmirror
+xrm vsn sn eqb vbn vbp vdd 0 refmirror
 xlat sn vsn vtn vtn rd t1 sae q vdd 0 latch
 xload qb q vdd 0 sg13g2_buf_1
 

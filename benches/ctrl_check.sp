@@ -33,7 +33,7 @@ vstb stb_src 0 pwl 0 0 515n 0 515.1n {vdd} 525n {vdd} 525.1n 0 580n 0 580.1n {vd
 
 xdut a0 a1 a2 a3 wlen op0 op1 din range stb
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wlr wlrb sae rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb
++ wlr wlrb sae rd t1 tst tstb t1b clon clonb eqb hrd hrdb ht htb ten tenb rng rngb
 + wbhb wbl wshb wsl vbn vbp vdd 0 ctrl
 
 * word-line loads: own cell, fifteen neighbour gates

@@ -67,13 +67,13 @@ Its limit is the column's access_fast row (10 ns).
      - 0.457
    * - conveyor_loop pm_bl_deg
      - 112.3
-     - 103.4
-     - 116.1
-     - 113.2
+     - 102.3
+     - 115.2
+     - 113.3
    * - conveyor_loop pm_sl_deg
-     - 94.1
-     - 91.2
-     - 101.7
+     - 94.0
+     - 91.0
+     - 101.9
      - 97.1
    * - conveyor_check bl_error_mv, sl_error_mv
      - 7.29, 9.09
@@ -141,16 +141,17 @@ Its limit is the column's access_fast row (10 ns).
      - 0
      - 0
    * - read_fast access_ns
-     - 6.35, 6.58, 6.27
-     - 4.79, 5.03, 4.74
-     - 6.11, 6.33, 6.08
-     - 5.97, 6.29, 5.89
+     - 6.24, 6.49, 6.17
+     - 4.76, 4.96, 4.69
+     - 4.98, 6.29, 6.05
+     - 5.87, 6.18, 5.78
 
 What was not run: bias and refmirror have no bench of their own and were exercised only through
 read_fast. conveyor_check's error is the worst over a 0 to 25 uA sweep, which at ff is the
 no-load end, and its supply figures are for TST low. conveyor_loop first found no operating point
 with the cell on at ff_wcs (the solver diverged, while 84 C or 1.31 V converged); it now runs with
-rshunt 1 GOhm, and its figures above come from that deck (at tt it gives 115.3 and 101.6 degrees,
-`signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). The sense timer's fast-range
+rshunt 100 MOhm, and its figures above come from that deck (at tt it gives 115.2 and 101.6 degrees,
+`signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). read_fast was run again after
+the SN equalizer's release was delayed (Design failures, AP reads strobed on the wrong side at ff_hot). The sense timer's fast-range
 delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the fastest sign-off corner that core_read
 uses for its strobe, and read_fast still reads every state there.

@@ -264,4 +264,11 @@ These came from the extracted read core and from block benches run by hand while
      - Load mirror w=4u l=1u instead of w=2u l=4u: 19 mV at ff_hot, 11 mV at tt
        (Design failures, SL below its level at ff_hot)
      - conveyor_check, run by hand only; conveyor_loop and mc_test in CI
+   * - L3 the cell leg's drain charge sank SN at the start of each read
+     - mc_read at ff_hot with the extracted core: SN 46 mV on the wrong side at the strobe of a
+       nominal AP read, one wrong read over ten samples
+     - breaks mc_read, access_fast at ff_hot
+     - The SN equalizer is released two kit delay cells after CLON (EQB from ctrl), so SN starts the
+       split from VSN (Design failures, AP reads strobed on the wrong side at ff_hot)
+     - mc_read at every corner on the extracted core; core_read delays EQB the same way
 

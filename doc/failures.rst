@@ -138,3 +138,26 @@ into outa and 0.256 fF into outb, the two nodes carry 5.01 and 5.03 fF of wiring
 makes no error at tt, ss_cold and ff_hot (`signoff sim signoff/readcore.toml latch_check`, extracted).
 latch_check runs on the extracted latch in signoff/readcore.toml as the row latch_decisions, so a
 one-sided layout fails there.
+
+AP reads strobed on the wrong side at ff_hot
+--------------------------------------------
+
+With the extracted core in the column, mc_read at ff_hot got one read wrong (sample 3) and printed SN
+splits from -63 to +58 mV at the strobe over its ten samples, against 62 to 213 mV at tt (CI run).
+The nominal ff_hot deck without mismatch showed why: when CLON rose, the cell leg's drain, idle at the
+BL level, shared its charge with SN, which fell from 0.85 to 0.58 V (0.65 V on the schematic, whose
+devices carry no drain areas and no wiring), and the 5 uA difference current of an AP read had not
+lifted it past VSN by the strobe (-46 mV). The reference legs stay on in the fast range, so VSN hardly
+moved. ctrl now releases the SN equalizer two kit delay cells after CLON (EQB), so VSN's diode side
+restores SN first: the same deck strobes at +204 mV, and mc_read at ff_hot gives 199 to 253 mV
+(`signoff sim signoff/glacol.toml mc_read --corner ff_hot`, extracted core).
+
+Fault run without an operating point
+------------------------------------
+
+The planted fault conv_bl_compensation_off was not counted as caught in one CI run: with the BL
+network open, conveyor_loop found no operating point at ff_hot with the cell on in Test 2, so one
+corner gave no value instead of a failing one. The same deck without the fault had found none at
+the ff_wcs crossing. Neither gmin nor source stepping, nor a node set, helped; a 100 MOhm rshunt did
+in both, and the deck now runs with it (the fault then gives 27.6 degrees at ff_hot).
+

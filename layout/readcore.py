@@ -638,13 +638,13 @@ def draw_refmirror():
         b.box(M2, mid(s) - 0.1, y - 0.1, mid(s) + 0.1, top)
         b.via(mid(s), y, M2, M3)
 
-    # CLONB and clon over the equalizer on Metal3
+    # EQB and clon over the equalizer on Metal3
     a_x, a_y = x_col + 0.47, y_inv + 1.685
     y_x, y_y = x_col + 0.97, mid_y(clon)
     grown_via(b, a_x, a_y, M1, M3)
     grown_via(b, right - 0.8, mid_y(clonb), M1, M3)
     b.box(M3, a_x - 0.145, a_y - 0.1, right, mid_y(clonb) + 0.1)
-    b.pin("CLONB", M3, right - 0.4, a_y - 0.1, right, mid_y(clonb) + 0.1)
+    b.pin("EQB", M3, right - 0.4, a_y - 0.1, right, mid_y(clonb) + 0.1)
     grown_via(b, y_x, y_y, M1, M3)
     grown_via(b, right - 0.8, y_y, M1, M3)
     b.box(M3, y_x - 0.145, y_y - 0.1, right - 0.655, y_y + 0.1)
