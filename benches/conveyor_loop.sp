@@ -1,4 +1,7 @@
 * conveyor_loop: BL and SL conveyor loop gain at the test operating points
+* The junctions keep their states (mtj_hold): with their switching integrators live, the operating
+* point with the cell on was not found at ff_wcs, nor at ff_hot with the BL network open.
+.param mtj_hold=1
 .include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
@@ -28,9 +31,6 @@ xload qb q vdd 0 sg13g2_buf_1
 * 200 kOhm supply short on an unselected row: it takes most of the BL standing current at idle
 rdefect_sup xdut.xc5.nx vdd {rsup}
 
-* rshunt 100 MOhm (4 nA at the test levels, a few % of the amplifier outputs' gain) lets the operating
-* point converge with the cell on at ff_wcs and, with the BL network open, at ff_hot, where 1e12 and
-* 1e9 found none.
 * Each ac starts from an empty plot, so an analysis that fails leaves no vectors to measure and
 * its state is not counted; the margins print only when all eight loops crossed.
 * Each half of a loop is measured with the other end held by AC through 1 F, which leaves the
@@ -44,7 +44,7 @@ vinjsl injsl 0 dc 0 ac 1
 cinjf xdut.xcsl.f injf 1e-21
 vinjf injf 0 dc 0 ac 1
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e8 noopiter
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
 .control
 let pm_bl = 360
 let pm_sl = 360

@@ -1,6 +1,9 @@
 * Glacol magnetic tunnel junction, bench model
 
 .param mtj_mc=0
+* mtj_hold=1 keeps every junction in its initial state, for small-signal benches: the switching
+* integrators' hard conditions otherwise send the operating-point iterations astray.
+.param mtj_hold=0
 
 * Current from bl to nx above ic for tsw drives P to AP, the reverse drives AP to P.
 * Each direction has its own integrator, which charges at 1 V/ns while the current
@@ -18,9 +21,9 @@ bj bl nx i = v(bl, nx)/({rp} + ({rap} - {rp})*min(max({ap} + v(d), 0), 1))
 bmon imon 0 v = 1e6*v(bl, nx)/({rp} + ({rap} - {rp})*min(max({ap} + v(d), 0), 1))
 
 * switching integrators
-bup 0 iup i = (v(imon) > {ic*1e6}) && ({ap} + v(d) < 0.5) ? 1m : -v(iup)/200
+bup 0 iup i = ({mtj_hold} < 0.5) && (v(imon) > {ic*1e6}) && ({ap} + v(d) < 0.5) ? 1m : -v(iup)/200
 cup iup 0 1p
-bdn 0 idn i = (-v(imon) > {ic*1e6}) && ({ap} + v(d) > 0.5) ? 1m : -v(idn)/200
+bdn 0 idn i = ({mtj_hold} < 0.5) && (-v(imon) > {ic*1e6}) && ({ap} + v(d) > 0.5) ? 1m : -v(idn)/200
 cdn idn 0 1p
 
 * state, completed towards the nearer rail once an integrator has run out

@@ -67,13 +67,13 @@ Its limit is the column's access_fast row (10 ns).
      - 0.457
    * - conveyor_loop pm_bl_deg
      - 112.3
-     - 102.3
-     - 115.2
-     - 113.3
+     - 103.5
+     - 116.2
+     - 113.1
    * - conveyor_loop pm_sl_deg
-     - 94.0
-     - 91.0
-     - 101.9
+     - 94.1
+     - 91.2
+     - 101.7
      - 97.1
    * - conveyor_check bl_error_mv, sl_error_mv
      - 7.29, 9.09
@@ -149,9 +149,11 @@ Its limit is the column's access_fast row (10 ns).
 What was not run: bias and refmirror have no bench of their own and were exercised only through
 read_fast. conveyor_check's error is the worst over a 0 to 25 uA sweep, which at ff is the
 no-load end, and its supply figures are for TST low. conveyor_loop first found no operating point
-with the cell on at ff_wcs (the solver diverged, while 84 C or 1.31 V converged); it now runs with
-rshunt 100 MOhm, and its figures above come from that deck (at tt it gives 115.2 and 101.6 degrees,
+with the cell on at ff_wcs (the solver diverged, while 84 C or 1.31 V converged); it now holds the
+junctions in their states (mtj_hold, Design failures, Fault run without an operating point), and its
+figures above come from that deck (at tt it gives 115.3 and 101.6 degrees,
 `signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). read_fast was run again after
-the SN equalizer's release was delayed (Design failures, AP reads strobed on the wrong side at ff_hot). The sense timer's fast-range
-delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the fastest sign-off corner that core_read
-uses for its strobe, and read_fast still reads every state there.
+the SN equalizer's release was delayed (Design failures, AP reads strobed on the wrong side at
+ff_hot). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the
+fastest sign-off corner that core_read uses for its strobe, and read_fast still reads every state
+there.

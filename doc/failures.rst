@@ -155,9 +155,14 @@ restores SN first: the same deck strobes at +204 mV, and mc_read at ff_hot gives
 Fault run without an operating point
 ------------------------------------
 
-The planted fault conv_bl_compensation_off was not counted as caught in one CI run: with the BL
+The planted fault conv_bl_compensation_off was not counted as caught in two CI runs: with the BL
 network open, conveyor_loop found no operating point at ff_hot with the cell on in Test 2, so one
 corner gave no value instead of a failing one. The same deck without the fault had found none at
-the ff_wcs crossing. Neither gmin nor source stepping, nor a node set, helped; a 100 MOhm rshunt did
-in both, and the deck now runs with it (the fault then gives 27.6 degrees at ff_hot).
+the ff_wcs crossing. Neither gmin nor source stepping, nor a node set, helped for long: a smaller
+rshunt cured one case and lost the next as the netlist changed. The cause is the junction model's
+switching integrators, whose hard conditions give 1 mA into a node with no other path whenever an
+iteration passes the switching current. The model now has mtj_hold, which keeps each junction in its
+initial state, and conveyor_loop, a small-signal deck, sets it: the faulted deck then gives 28.1
+degrees at ff_hot, and the clean deck converges at every corner and crossing with rshunt back at
+1e12 (hand runs and `signoff sim`, schematic).
 
