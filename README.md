@@ -50,43 +50,64 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the schematic, in the sign-off run that CI makes on a clean clone
-(`bash .ci/run`, which calls `signoff run signoff/glacol.toml`) over the five corners (tt, ss_cold,
-ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows). The worst corner is given
-with its margin to the limit.
+Every figure below comes from the sign-off run that CI made on a clean clone of revision b1772e6
+(`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
+the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
+The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
+layout in that run, and every other block on its schematic. The worst corner is given with its
+margin to the limit. glacol.toml ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
+readcore.toml SIGNOFF PASS; the run took 1455 s and 96.3 CPU minutes on 8 cores.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
-| access_fast | 10 ns | 6.91 ns | ss_cold | 3.09 ns | met |
-| access_lp | 40 ns | 28.25 ns | ss_cold | 11.75 ns | met |
-| supply_lp | 30 uA at tt | 26.25 uA | tt | 3.75 uA | met |
-| peak_current | 30 uA | 35.83 uA | ss_cold | -5.83 uA | missed, pending |
-| write_p2ap | 20 ns | 6.25 ns | ss_cold | 13.75 ns | met |
-| mc_read | 0 errors | 0 | every corner | worst SN split 181 mV | met |
-| mc_test | 0 errors | 0 | every corner | worst TN split 9.5 mV (sf) | met |
+| access_fast | 10 ns | 6.90 ns | ss_cold | 3.10 ns | met |
+| access_lp | 40 ns | 28.32 ns | ss_cold | 11.68 ns | met |
+| supply_lp | 30 uA at tt | 26.45 uA | tt | 3.55 uA | met |
+| peak_current | 30 uA | 35.93 uA | ss_cold | -5.93 uA | missed, pending |
+| write_p2ap | 20 ns | 6.24 ns | ss_cold | 13.76 ns | met |
+| mc_read | 0 errors | 0 | every corner | worst SN split 155 mV (ss_cold) | met |
+| mc_test | 0 errors | 0 | every corner | worst TN split 16.1 mV (sf) | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
 | function | 0 wrong bits | 0 | every corner | | met |
-| pm_clamp_fast, pm_clamp_lp | 60 deg | 89.1, 89.5 deg | ss_cold | 29 deg | met |
-| pm_conveyor_bl | 60 deg | 104.6 deg | ff_hot | 44.6 deg | met |
-| pm_conveyor_sl | 60 deg | 80.1 deg | ss_cold | 20.1 deg | met |
+| pm_clamp_fast | 60 deg | 88.1 deg | ss_cold | 28.1 deg | met |
+| pm_clamp_lp | 60 deg | 88.5 deg | ss_cold | 28.5 deg | met |
+| pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
+| pm_conveyor_sl | 60 deg | 78.2 deg | ss_cold | 18.2 deg | met |
 | startup | 0 wrong results | 0 | every corner | | met |
-| supply_fast (reported) | none | 62.2 uA | tt | | reported |
+| supply_fast (reported) | none | 62.3 uA | tt | | reported |
 | gnd_short_50k (stretch) | 0 misses | 0 | every corner | | met |
-| read_0v9 (stretch) | 40 ns | 28.74 ns | ss_cold | 11.3 ns | met |
+| read_0v9 (stretch) | 40 ns | 28.67 ns | ss_cold | 11.3 ns | met |
+| model_agreement, seq_bench, seq_reset, seq_route, four seq slack rows | | no figure | | | not built, pending |
+
+The drawn read core (signoff/readcore.toml, corners tt, ss_cold and ff_hot): DRC clean and LVS
+matched for clamp (2390.6 um2, 167.5 fF of extracted wiring), refmirror (313.7 um2, 32.3 fF) and latch
+(285.8 um2, 68.1 fF).
+
+| row | limit | worst figure | worst corner | margin | status |
+|---|---|---|---|---|---|
+| core_access_fast | 10 ns | 5.92 ns | ss_cold | 4.08 ns | met |
+| core_pm_fast | 60 deg | 88.1 deg | ss_cold | 28.1 deg | met |
+| core_pm_lp | 60 deg | 88.5 deg | ss_cold | 28.5 deg | met |
+| latch_decisions (own row) | 0 errors | 0 | every corner | | met |
+
+Both planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl, and
+latch_test_pair_swapped (a layout slip) by LVS of the latch. The block benches at the crossings that
+no corner covers are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, schematic).
 
 peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
 the read hold, and the fast-range P reference of that column then carries about 35 uA in reads. Every
 read and test of a clean column and every test of a short column stays under 25 uA. The cause and the
-attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the design review ([doc/design_review.rst](doc/design_review.rst)). The model, the
-sequencer with its flow, the drawn read core and the datasheet are not built yet, and every part that
-is missing stands in signoff/pending.
+attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the design
+review ([doc/design_review.rst](doc/design_review.rst)). The model, the sequencer with its flow and
+the datasheet are not built yet, and every part that is missing stands in signoff/pending.
 
 The junction model's own deck (benches/mtj_check.sp) runs in the unit tests: at 70 uA the state is
 half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
 
 ## Running it
 
-The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, ngspice, KLayout (with its Python module) and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -99,7 +120,9 @@ Tests, the unit tests and `signoff run` on each configuration in signoff/, then 
     make test
 
 CI runs `bash .ci/run`, which checks for the tools, calls `make test` and prints its wall time and
-CPU minutes.
+CPU minutes. `make layout` writes the read core's GDS under build/layout (never committed, and made
+by `make test` before the sign-off), `make plots` redraws the layout pictures in doc/, and
+`make crossings` runs the block benches at the crossings outside CI.
 
 ## Files
 
@@ -107,6 +130,7 @@ CPU minutes.
 |---|---|
 | analog/ | one block a file, and the top `glacol` |
 | benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/) and measure.py |
-| signoff/ | glacol.toml, the copies of the locked limits (the column and the read core), and pending |
+| layout/ | readcore.py, which draws clamp, refmirror and latch from the kit's PCells, and plot.py |
+| signoff/ | glacol.toml, readcore.toml, the copies of the locked limits (the column and the read core), and pending |
 | tests/ | unit tests, tests/cases for inputs written here, tests/faults for the planted bugs |
-| doc/ | the design review table, design failure notes, attempts at missed limits and deck run times |
+| doc/ | the design review table, design failure notes, attempts at missed limits, deck run times, the crossings and the layout pictures |
