@@ -11,7 +11,7 @@ hand runs at tt); peak stays on gear, because trap flipped four of its reads. mc
 2 ns, which took 18 % off with the same margins. KLU was tried and not kept: it sped some decks and
 slowed others.
 
-The figures below are the run times of the CI run on a clean clone of revision b1772e6, on 8 cores
+The figures below are the run times of the CI run on a clean clone of revision abce4b4, on 8 cores
 with every core busy: the time from each run's deck to its log in its run folder, which is close to
 its CPU time, as ngspice runs one thread. The tt column is the run at tt (sample 1 for the mismatch
 decks), the last column the sum over every corner and sample.
@@ -31,89 +31,96 @@ decks), the last column the sum over every corner and sample.
      - 1 ns
      - 1e-4
      - trap
-     - 949 s
-     - 1 run, 949 s
+     - 930 s
+     - 1 run, 930 s
    * - column (three columns)
      - 0.57 us
      - 1 ns
      - 1e-4
      - trap
-     - 138 s
-     - 5 runs, 693 s
+     - 142 s
+     - 5 runs, 731 s
    * - mc_test (four runs a sample)
      - 0.30 + 0.16 + 2 x 0.09 us
      - 2 ns
      - 1e-3
      - gear
-     - 25 s
-     - 50 runs, 1505 s
+     - 28 s
+     - 50 runs, 1575 s
    * - mc_read
      - 0.20 us
      - 2 ns
      - 1e-4
      - trap
-     - 17 s
-     - 50 runs, 844 s
+     - 26 s
+     - 50 runs, 961 s
    * - peak (three columns)
      - 1.64 us
      - 1 ns
      - 1e-3
      - gear
-     - 107 s
-     - 5 runs, 552 s
+     - 132 s
+     - 5 runs, 700 s
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
      - gear
-     - 30 s
-     - 10 runs, 306 s
+     - 45 s
+     - 10 runs, 382 s
    * - conveyor_loop
      - .ac, four operating points
      - none
      - 1e-4
      - gear
-     - 43 s
-     - 5 runs, 213 s
+     - 44 s
+     - 5 runs, 226 s
    * - powerup
      - 2.43 us
      - 2 ns
      - 1e-4
      - gear
-     - 29 s
-     - 5 runs, 146 s
+     - 31 s
+     - 5 runs, 155 s
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
      - gear
-     - 27 s
-     - 5 runs, 140 s
+     - 44 s
+     - 5 runs, 215 s
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
      - gear
-     - 7 s
-     - 5 runs, 38 s
+     - 8 s
+     - 5 runs, 40 s
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
      - gear
-     - 15 s
-     - 1 run, 15 s
+     - 21 s
+     - 1 run, 21 s
    * - clamp_loop
      - .ac, two ranges
      - none
      - 1e-4
      - gear
      - 3 s
-     - 5 runs, 12 s
+     - 5 runs, 15 s
 
-The glacol benches add up to 90.2 minutes. The planted fault's five conveyor_loop runs took 3.9
-minutes and readcore's benches 1.4 minutes. The whole CI took 1455 s of wall time and 96.3 CPU
-minutes, as .ci/run printed them, under the 30 minutes and 100 CPU minutes it should stay within.
-column_full starts about 7 minutes into the sign-off, after the rows listed before it, and runs
-alone for its last minutes; on a machine with two cores the benches alone would take about 45
-minutes.
+The glacol benches add up to 99.2 minutes in that run, the planted fault's five conveyor_loop runs
+3.4 minutes and readcore's benches 1.3 minutes. The whole CI took 1493 s of wall time and 104.6 CPU
+minutes, as .ci/run printed them: over the 100 CPU minutes it should stay within. The run before it,
+on revision b1772e6 with the same decks and netlists and the same figures, took 1455 s and 96.3 CPU
+minutes, its benches 90.2 minutes; in the later run the first benches to start ran 20 to 60 % longer
+(read_fast at tt 27 s against 44 s), which points at the machine rather than the decks. The CI
+budget is therefore not held with a margin. Raising TMAX did not help: peak at 5 ns took 131 s at tt
+alone on the machine, against 107 and 132 s at 1 ns in the two CI runs, and column's five runs at
+2 ns took 677 s, against 693 and 731 s. Nor did ten points a decade instead of twenty in
+conveyor_loop (48 s at tt), and mc_test on trap gave the same margins in about the same time (ten
+samples at tt in 282 s). These were `signoff sim` runs, not kept. column_full starts about 7 minutes into the sign-off, after the rows
+listed before it, and runs alone for its last minutes; on a machine with two cores the benches alone
+would take about 50 minutes.
