@@ -83,8 +83,8 @@ xwlr WLR WLRB VDD VSS sg13g2_inv_2
 * idle holds and enables
 xclonb CLONB RD WLEN VDD VSS sg13g2_nand2_1
 xclon CLON CLONB VDD VSS sg13g2_inv_1
-* SN equalizer enable: CLONB delayed by two kit delay cells (0.35 to 0.66 ns each in the kit's
-* typical and slow Liberty tables).
+* SN equalizer enable: CLONB delayed by two kit delay cells, 0.58 to 0.86 ns at the crossings
+* (ctrl_check t_eq_ns, schematic).
 * The cell leg's drain, idle at the BL level, shares its charge with SN when CLON rises; with the
 * equalizer still on, VSN's diode side restores SN before the split starts. Released with CLON,
 * the extracted core's SN fell 0.27 V and an AP read at ff_hot strobed 46 mV on the wrong side.

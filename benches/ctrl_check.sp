@@ -114,7 +114,7 @@ cw_sae sae 0 5f
 .option method=gear reltol=1e-4
 .tran 100p 630n 0 100p
 .control
-save v(vdd) v(wlen) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rd) v(t1) v(tst) v(tstb) v(t1b) v(clon) v(clonb) v(hrd) v(hrdb) v(ht) v(htb) v(ten) v(tenb) v(rng) v(rngb) v(wlr) v(wlrb) v(wbhb) v(wbl) v(wshb) v(wsl)
+save v(vdd) v(wlen) v(sae) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rd) v(t1) v(tst) v(tstb) v(t1b) v(clon) v(clonb) v(eqb) v(hrd) v(hrdb) v(ht) v(htb) v(ten) v(tenb) v(rng) v(rngb) v(wlr) v(wlrb) v(wbhb) v(wbl) v(wshb) v(wsl)
 run
 let vsup = v(vdd)[0]
 let half = vsup/2
@@ -202,6 +202,7 @@ compose want_tstb values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1
 compose want_t1b values 1 1 1 1 1 1 1 1 0 0 0 1 1 1 1
 compose want_clon values 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0
 compose want_clonb values 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1
+compose want_eqb values 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1
 compose want_hrd values 1 0 1 0 0 0 0 0 0 0 0 0 0 0 1
 compose want_hrdb values 0 1 0 1 1 1 1 1 1 1 1 1 1 1 0
 compose want_ht values 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0
@@ -218,7 +219,7 @@ compose want_wshb values 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1
 compose want_wsl values 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1
 compose want_sae values 0 1 0 1 0 0 0 0 0 0 1 0 0 1 0
 let errors = 0
-foreach name rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb wlr wlrb wbhb wbl wshb wsl sae
+foreach name rd t1 tst tstb t1b clon clonb eqb hrd hrdb ht htb ten tenb rng rngb wlr wlrb wbhb wbl wshb wsl sae
   let wanted = want_$name
   let i = 0
   while i < length(tsample)
@@ -234,6 +235,12 @@ foreach name rd t1 tst tstb t1b clon clonb hrd hrdb ht htb ten tenb rng rngb wlr
   end
 end
 
+* the SN equalizer's release after CLON rises, in the first fast-range read
+let got = -1
+meas tran t_en when v(clon)=half rise=1
+meas tran got when v(eqb)=half fall=1
+let t_eq_ns = (got - t_en)*1e9
+echo "t_eq_ns = $&t_eq_ns"
 let t_wl_ns = t_wl*1e9
 let t_sae_fast_ns = t_fast*1e9
 let t_sae_lp_ns = t_lp*1e9

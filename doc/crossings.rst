@@ -125,6 +125,11 @@ Its limit is the column's access_fast row (10 ns).
      - 4.45, 20.8
      - 5.93, 29.3
      - 5.47, 23.5
+   * - ctrl_check t_eq_ns (SN equalizer release after CLON)
+     - 0.86
+     - 0.75
+     - 0.58
+     - 0.86
    * - write errors, t_switch_ns
      - 0, 6.22
      - 0, 5.92
@@ -152,7 +157,7 @@ no-load end, and its supply figures are for TST low. conveyor_loop first found n
 with the cell on at ff_wcs (the solver diverged, while 84 C or 1.31 V converged); it now holds the
 junctions in their states (mtj_hold, Design failures, Fault run without an operating point), and its
 figures above come from that deck (at tt it gives 115.3 and 101.6 degrees,
-`signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). read_fast was run again after
+`signoff sim signoff/glacol.toml conveyor_loop --corner tt`, schematic). read_fast and ctrl_check were run again after
 the SN equalizer's release was delayed (Design failures, AP reads strobed on the wrong side at
 ff_hot). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the
 fastest sign-off corner that core_read uses for its strobe, and read_fast still reads every state

@@ -11,12 +11,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mtj_check.sp"
 
 
-def run(tmp_path, mc=0, seed=1):
+def run(tmp_path, mc=0, seed=1, hold=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     text = DECK.read_text().replace(".include benches/mtj.sp",
-                                    f".include {ROOT / 'benches' / 'mtj.sp'}\n.param mtj_mc={mc}\n.option seed={seed}")
-    deck = tmp_path / f"mtj_{mc}_{seed}.sp"
+                                    f".include {ROOT / 'benches' / 'mtj.sp'}\n.param mtj_mc={mc}\n"
+                                    f".param mtj_hold={hold}\n.option seed={seed}")
+    deck = tmp_path / f"mtj_{mc}_{seed}_{hold}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
@@ -35,6 +36,13 @@ def test_holds_below_threshold_and_across_short_pulses(tmp_path):
     figures = run(tmp_path)
     assert figures["state_55"] == pytest.approx(0, abs=0.01)
     assert figures["state_two"] == pytest.approx(0, abs=0.01)
+
+
+def test_hold_keeps_the_initial_state_at_70ua(tmp_path):
+    held = run(tmp_path, hold=1)
+    assert held["state_70"] == pytest.approx(0, abs=0.01)
+    # the resistance is untouched
+    assert held["r_m1"] == pytest.approx(10e3, rel=1e-3)
 
 
 def test_reverse_current_switches_ap_to_p(tmp_path):
