@@ -124,3 +124,7 @@ conveyor_loop (48 s at tt), and mc_test on trap gave the same margins in about t
 samples at tt in 282 s). These were `signoff sim` runs, not kept. column_full starts about 7 minutes into the sign-off, after the rows
 listed before it, and runs alone for its last minutes; on a machine with two cores the benches alone
 would take about 50 minutes.
+
+The last CI run, on revision b800603 (a unit test and ctrl_check added, the same figures), took
+1477 s and 103.0 CPU minutes, its glacol benches 96.6 minutes (mc_test 26.3, column_full 15.4,
+mc_read 14.4, column 13.2, peak 10.7). The budget is missed in two runs of three, and is open.

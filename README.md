@@ -50,15 +50,16 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision abce4b4
+Every figure below comes from the sign-off run that CI made on a clean clone of revision abce4b4 (figures
+repeated exactly by the run on b800603)
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. glacol.toml ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
-readcore.toml SIGNOFF PASS; the run took 1493 s and 104.6 CPU minutes on 8 cores, over the 100 CPU
-minutes CI should stay within, while the run before it, with the same decks and figures, took 96.3
-(Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst)).
+readcore.toml SIGNOFF PASS; the run took 1493 s and 104.6 CPU minutes on 8 cores, and the one on
+b800603 1477 s and 103.0: over the 100 CPU minutes CI should stay within (Deck run times,
+[doc/cpu_time.rst](doc/cpu_time.rst)).
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
