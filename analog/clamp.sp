@@ -38,6 +38,8 @@ xrrep vrep VSS VSS rppd w=0.5u l=178u
 
 * Holds VG through the clamps' drain steps at every word-line edge
 xcvg VG VSS cap_cmim w=26u l=26u
+* Steps VG by the two ranges' difference (0.15 V) when RNG switches; the 1.3 MHz loop alone needs 300 ns
+xcrng VG RNG cap_cmim w=10u l=10u
 
 * clamps, nine fingers each like the replica, kept small for little charge on SN at CLON
 xclbl cdrain VG BL VSS sg13_lv_nmos w=10.8u l=0.5u ng=9

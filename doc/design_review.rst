@@ -271,4 +271,12 @@ These came from the extracted read core and from block benches run by hand while
      - The SN equalizer is released two kit delay cells after CLON (EQB from ctrl), so SN starts the
        split from VSN (Design failures, AP reads strobed on the wrong side at ff_hot)
      - mc_read at every corner on the extracted core; core_read delays EQB the same way
-
+   * - L4 VG took 300 ns to follow a range change
+     - peak walk at tt, a P cell read in the low-power range 20 ns after a fast-range write: VG was
+       0.53 V at WLEN against its 0.41 V working value and the replica source 0.18 V against 0.10 V,
+       so the cell and reference legs read at 0.15 to 0.21 V. The read came out AP at reltol 1e-3 and
+       right at 1e-4, with most of its margin gone
+     - margin of the first read after a range change, every corner
+     - A 10u x 10u MIM from VG to RNG steps VG by the two ranges' difference (0.15 V) as the range
+       switches (Design failures, Clamp gate behind a range change)
+     - peak (read after a write, read after a range change), clamp_loop

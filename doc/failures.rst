@@ -166,3 +166,15 @@ initial state, and conveyor_loop, a small-signal deck, sets it: the faulted deck
 degrees at ff_hot, and the clean deck converges at every corner and crossing with rshunt back at
 1e12 (hand runs and `signoff sim`, schematic).
 
+Clamp gate behind a range change
+--------------------------------
+
+The column's pins allow a range change 20 ns before WLEN, but the clamp OTA's loop crosses over at
+1.3 MHz on the 1 pF VG capacitor, so VG needs about 300 ns to move between its working values
+(0.564 V fast, 0.413 V low-power at tt). In the peak walk the low-power read after a fast-range write
+opened with VG at 0.53 V and the replica source at 0.18 V, and the P cell read as AP in the CI run.
+A 10u x 10u MIM from VG to RNG now steps VG by about 0.15 V when RNG switches, and the OTA only trims
+what is left: the same walk opens that read with VG at 0.407 V and the fast read after it with 0.556 V
+(hand run of the peak walk's clean column at tt, extracted clamp). The drawn clamp carries the new
+capacitor under its resistor, and its outline did not grow.
+

@@ -288,7 +288,7 @@ def draw_clamp():
     ch0 = Channel(b, 28.75, [["vrep"], ["BL", "BLRP", "BLRA"]])
     ch1 = Channel(b, Y_CH1, [["cdrain", "pdrain", "adrain", "HRD", "SN", "VSN", "CLON"],
                              ["WLRB"], ["wlr"], ["repd"], ["VG"], ["vrd"],
-                             ["VR1", "VR2", "VSS", "vcn", "out1", "vrep", "VBP"]])
+                             ["VR1", "VR2", "VSS", "vcn", "out1", "vrep", "VBP"], ["RNG"]])
 
     # VG and vrd caps; the replica load as eight 22.25 um segments in series
     b.place(pcell("cmim", w="26u", l="26u"), 0.6, 0.6)
@@ -305,6 +305,15 @@ def draw_clamp():
     b.box(M1, 38.32, 27.0, 38.78, Y_R0)
     v1(b, 28.05, 26.88)
     ch0.tap("vrep", 28.05, 26.88, via=False)
+
+    # RNG step cap below the vrd cap, top plate joined to the VG cap's under the resistor
+    b.place(pcell("cmim", w="10u", l="10u"), 41.7, 0.6)
+    b.box(TM1, 26.0, 1.0, 42.0, 2.64)
+    # Its Metal5 plate is RNG, so it stays apart from the VSS plates and leaves on Metal4 in the
+    # gap between the resistor and the vrd cap.
+    b.box(M5, 38.95, 10.5, 41.4, 11.2)
+    via_array(b, 39.3, 10.85, "Metal4", "Metal5")
+    ch1.tap("RNG", 39.3, 10.85, M4, via=False)
 
     # VSS rail and substrate ties
     b.pin("VSS", M1, 0, Y_R0 - 0.35, XR, Y_R0 + 0.35)
@@ -452,6 +461,10 @@ def draw_clamp():
     ch0.tap("vrep", 24.5, 0, None)
     ch1.tap("vrep", 24.5, 0, None)
 
+    # RNG down to ch1 for the step cap
+    ch2.tap("RNG", 1.0, 0, None)
+    ch1.tap("RNG", 1.0, 0, None)
+
     # ports at the edges
     for net in ("BL", "BLRP", "BLRA"):
         ch0.pin(net, 0)
@@ -470,6 +483,7 @@ def draw_clamp():
     for ch in (ch0, ch1, ch2):
         ch.route()
     riser(b, 24.5, ch0.y("vrep"), ch1.y("vrep"))
+    riser(b, 1.0, ch1.y("RNG"), ch2.y("RNG"))
 
     # VDD rail
     y = ch2.top() + 0.3
