@@ -13,8 +13,8 @@ ibias vdd ib 5u
 * pins through kit buffers: row 0, Test 1 (op0 0) or Test 2 (op0 1), word line on or off
 vlo lo 0 0
 vhi hi 0 {vdd}
-vwl wlsrc 0 {wl*vdd}
-vop0 op0src 0 {op0*vdd}
+ewl wlsrc 0 hi 0 {wl}
+eop0 op0src 0 hi 0 {op0}
 xba0 a0 lo vdd 0 sg13g2_buf_1
 xba1 a1 lo vdd 0 sg13g2_buf_1
 xba2 a2 lo vdd 0 sg13g2_buf_1
@@ -58,10 +58,10 @@ foreach state 0 1 2 3
   let wlv = state_wl[$state]
   let opv = state_op0[$state]
   let rsv = state_rsup[$state]
-  alterparam wl = $&wlv
-  alterparam op0 = $&opv
-  alterparam rsup = $&rsv
-  reset
+  * altered in place, because reset would expand the deck again
+  alter ewl gain = $&wlv
+  alter eop0 gain = $&opv
+  alter rdefect_sup resistance = $&rsv
 
   * BL loop
   alter cinjbl = 1

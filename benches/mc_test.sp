@@ -29,26 +29,24 @@ meas tran vtn_lo_clean min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_clean - vtn_lo_clean)
 echo "vtn_swing_mv = $&vtn_swing_mv"
 
-* A short flags every row of its column, so each short run stops after its own test.
-alterparam rsup=200k
-reset
+* A short flags every row of its column, so each short run stops after its own test. alter keeps
+* the parsed circuit, where alterparam and reset would expand the deck again.
+alter rdefect_sup resistance=200k
 tran 100p 158n 0 2n
 wrdata wave_sup200k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_sup max v(xdut.vtn) from=44n
 meas tran vtn_lo_sup min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_sup - vtn_lo_sup)
 echo "vtn_swing_mv = $&vtn_swing_mv"
-alterparam rsup=1e12
-alterparam rgnd=20k
-reset
+alter rdefect_sup resistance=1e12
+alter rdefect_gnd resistance=20k
 tran 100p 92n 0 2n
 wrdata wave_gnd20k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_gnd max v(xdut.vtn) from=44n
 meas tran vtn_lo_gnd min v(xdut.vtn) from=44n
 let vtn_swing_mv = 1000*(vtn_hi_gnd - vtn_lo_gnd)
 echo "vtn_swing_mv = $&vtn_swing_mv"
-alterparam rgnd=50k
-reset
+alter rdefect_gnd resistance=50k
 tran 100p 92n 0 2n
 wrdata wave_gnd50k.txt v(vdd) v(wlen) v(q) v(xdut.sae) v(xdut.tn) v(xdut.vtnr)
 meas tran vtn_hi_gnd50 max v(xdut.vtn) from=44n
