@@ -51,15 +51,15 @@ Its limit is the column's access_fast row (10 ns).
      - ff_wcs
      - ss_bcs
    * - clamp_loop pm_fast_deg
-     - 88.8
-     - 90.8
-     - 90.5
-     - 88.7
+     - 89.0
+     - 91.0
+     - 90.6
+     - 89.0
    * - clamp_loop pm_lp_deg
-     - 89.1
-     - 91.7
-     - 91.3
-     - 89.1
+     - 89.3
+     - 91.8
+     - 91.4
+     - 89.3
    * - clamp_loop vg_headroom_v
      - 0.433
      - 0.616
@@ -146,10 +146,10 @@ Its limit is the column's access_fast row (10 ns).
      - 0
      - 0
    * - read_fast access_ns
-     - 6.24, 6.49, 6.17
+     - 6.23, 6.49, 6.17
      - 4.76, 4.96, 4.69
-     - 4.98, 6.29, 6.05
-     - 5.87, 6.18, 5.78
+     - 6.08, 6.29, 6.05
+     - 5.87, 6.19, 5.78
 
 What was not run: bias and refmirror have no bench of their own and were exercised only through
 read_fast. conveyor_check's error is the worst over a 0 to 25 uA sweep, which at ff is the
@@ -162,3 +162,14 @@ the SN equalizer's release was delayed (Design failures, AP reads strobed on the
 ff_hot). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, below the 5.1 ns of the
 fastest sign-off corner that core_read uses for its strobe, and read_fast still reads every state
 there.
+
+clamp_loop, conveyor_loop and read_fast were run again at every crossing after the clamp gained its
+range-step capacitor (Design failures, Clamp gate behind a range change), the decks' pins were given
+kit inverters instead of buffers and read_fast's step limit was raised to 5 ns
+(`benches/crossings.sh clamp_loop conveyor_loop read_fast`, schematic). conveyor_loop now alters its
+sources instead of parsing the deck again and gave the same figures as before. At ff_wcs the AP read
+after a P read gave 6.29 ns. The same deck at a 1 ns step limit gave 5.16 ns, because Q rose 0.6 ns
+before SAE while outa and outb were both low. A NOR latch whose inputs are both low cannot change
+state, so we take this as the solver jumping the output latch over a 1 ns step rather than a path in
+the circuit.
+
