@@ -36,6 +36,10 @@ xcnb outb outa VSS VSS sg13_lv_nmos w=2u l=0.13u
 xrsta outa saeb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xrstb outb saeb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xrstp pa saeb pb VSS sg13_lv_nmos w=1u l=0.13u
+* The pairs that are not selected have floating sources, which otherwise start above pa and pb and
+* kick the side that their lower gate favours, against the selected pair's decision.
+xrsts1 st1 saeb pa VSS sg13_lv_nmos w=1u l=0.13u
+xrsts2 st2 saeb pb VSS sg13_lv_nmos w=1u l=0.13u
 
 * output latch
 xsrq Q outa qb VDD VSS sg13g2_nor2_1

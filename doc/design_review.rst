@@ -280,3 +280,13 @@ These came from the extracted read core and from block benches run by hand while
      - A 10u x 10u MIM from VG to RNG steps VG by the two ranges' difference (0.15 V) as the range
        switches (Design failures, Clamp gate behind a range change)
      - peak (read after a write, read after a range change), clamp_loop
+   * - L5 the unselected input pairs kicked the latch against its decision
+     - mc_test at ff_hot with a new set of mismatch draws: Test 1 flagged both good rows in three
+       samples of ten, with TN 36 mV on the right side of VTNR at the strobe. The test-2 pair's common
+       source st2 floats while Test 1 runs and sat at 0.45 V, above pa and pb (0.27 V), so at the strobe
+       it emptied into the side whose gate was lower, which is the side Test 1 must not favour
+     - breaks mc_test at ff_hot
+     - Reset switches take st1 to pa and st2 to pb while SAE is low, so the unselected pair starts level
+       with the outputs and then loads the side its lower gate favours, which helps the decision
+       (Design failures, Good cells flagged at ff_hot by the idle test pair)
+     - mc_test at every corner on the extracted latch, latch_decisions

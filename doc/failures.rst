@@ -178,3 +178,32 @@ what is left: the same walk opens that read with VG at 0.407 V and the fast read
 (hand run of the peak walk's clean column at tt, extracted clamp). The drawn clamp carries the new
 capacitor under its resistor, and its outline did not grow.
 
+Good cells flagged at ff_hot by the idle test pair
+--------------------------------------------------
+
+Once the decks' pin drivers became kit inverters, every mismatch sample drew new values, because
+the drivers come ahead of the column in the netlist. With the new draws mc_test at ff_hot flagged
+both good rows in Test 1 in three samples of ten, although TN stood 36 mV on the right side of VTNR at
+the strobe (CI run). The latch's test-2 pair is deselected in Test 1 and its common source st2
+floats. It sat at 0.45 V, above pa and pb (0.27 V in reset), and at the strobe it emptied into the
+side whose gate was lower, which is the side the selected pair must not favour. outa led for the first
+0.2 ns and then outb overtook it. Two reset switches now take st1 to pa and st2 to pb while SAE is
+low. The unselected pair then starts level with pa and pb and afterwards only loads the side its
+lower gate favours, which helps the decision. The same three samples then tested right, and mc_test
+made no error at any corner (`signoff sim signoff/glacol.toml mc_test --corner C`, extracted latch,
+drawn by mirror devices with balanced wiring, latch_decisions at tt, ss_cold and ff_hot without error).
+
+Reads decided between two time points
+-------------------------------------
+
+SAE comes from the sense timer inside the column, so no source gives the solver a breakpoint there.
+In quiet stretches the solver takes steps of 1 to 2 ns, and when one of them straddled the strobe it
+settled the latch on either side. The peak deck, at reltol 1e-3, read P cells of its clean column as
+AP at four corners in one CI run and at tt in the next, and mc_read, at reltol 1e-4, read a P cell in
+the low-power range as AP at ff_hot (sample 6) with SN 467 mV below VSN at the strobe. At the ff_wcs
+crossing the output latch once even changed state between two points with both its inputs low. Every
+walk with a read now carries a source whose breakpoints lie 0.2 ns apart over each read's strobe
+window (3.5 to 8.5 ns after WLEN in the fast range, 15 to 35 ns in the low-power range, around the
+strobe times seen at every corner and crossing). With it peak read every cell right at every corner
+and mc_read at tt and ff_hot, at about 15 % more CPU time for mc_read (`signoff sim`, extracted core).
+

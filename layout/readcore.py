@@ -789,6 +789,8 @@ def draw_latch():
 
     # the two halves, b mirrored from a
     xin, xcp, xrst, xpa = 2.9, 2.9, 4.21, 5.9
+    xrsts, xst1, xst2, xfoot1, xfoot2 = 5.24, 3.75, 4.25, 4.87, 5.35
+    ystrap, ystep, ytrim, ltrim = yn + 0.2, 2.45, 2.9, 1.35
     ya, yb = 3.35, 3.8
     ytn, yvtn = 16.45, 17.0
     half = {}
@@ -842,8 +844,39 @@ def draw_latch():
         gate_pad(blk, rst, "top")
         blk.via(mid(rst["gates"][0]), yn + 1.29, M1, M2)
 
-        # body ties under the reset device
-        blk.place(pcell("ptap1"), s * 5.7 - 0.39, -0.39)
+        # test source reset outside it, outer stripe on the pa or pb strap
+        rsts = dev(NMOS, 1, 0.13, 1, yn, xrsts, s)
+        half[s]["rsts"] = rsts
+        strap(blk, [rsts["out"][0]], yn + 0.75, s * xpa)
+        gate_pad(blk, rsts, "top")
+        blk.via(mid(rsts["gates"][0]), yn + 1.29, M1, M2)
+
+        # Both halves carry an st1 and an st2 trunk, and only the vias pick the nets. With a trunk
+        # of its own net on one side only, pa took 1.3 fF more from st1 than pb did, and the
+        # extracted latch lost the 10 mV test decisions.
+        own, other = (xfoot1, xst2) if s < 0 else (xfoot2, xst1)
+        strap(blk, [rsts["out"][1]], ystrap, s * xfoot1)
+        blk.via(s * own, ystrap, M2, M3)
+        wire(blk, M3, s * xfoot1, ystrap, s * xst1, ystrap)
+        wire(blk, M3, s * xst1, ystrap, s * xst1, T(y2, 0))
+        blk.via(s * xst1, T(y2, 0), M2, M3)
+        wire(blk, M3, s * xfoot2, ystrap, s * xfoot2, ystep)
+        wire(blk, M3, s * xfoot2, ystep, s * xst2, ystep)
+        wire(blk, M3, s * xst2, ystep, s * xst2, T(y3, 0))
+        blk.via(s * xst2, T(y3, 0), M2, M3)
+
+        # The reset device still couples its own test source to its own side (st1 to pa and outa
+        # on a). A stub of the other test source beside the pa or pb trunk, on a link that ends
+        # under the outa or outb trunk, gives the same back, clear of the TN and VTN trunks. We set
+        # its length from the extracted latch, where 1.35 um balances both pairs to 0.01 fF.
+        wire(blk, M2, xo, ytrim, s * xfoot2, ytrim)
+        blk.via(s * xfoot2, ytrim, M2, M3)
+        blk.via(s * other, ytrim, M2, M3)
+        wire(blk, M3, s * xfoot2, ytrim, s * xfoot2, ytrim + ltrim)
+
+        # body ties under the reset devices, dropped below the rail's centre to keep their pSD
+        # 0.3 um from the test source reset's gate
+        blk.place(pcell("ptap1"), s * 5.7 - 0.39, -0.49)
 
     # input sources with their select drains, one strap per row
     for key, yrow, centre in (("read", y1, tail), ("test1", y2, selt1), ("test2", y3, selt2)):
@@ -879,7 +912,8 @@ def draw_latch():
     # reset gates on one Metal2 line
     yg = yn + 1.29
     blk.via(0, yg, M1, M2)
-    wire(blk, M2, -4.615, yg, 4.615, yg)
+    xg = mid(half[1]["rsts"]["gates"][0])
+    wire(blk, M2, -xg, yg, xg, yg)
     for s in (-1, 1):
         blk.via(s * xsaeb, yg, M2, M3)
 
