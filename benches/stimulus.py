@@ -16,8 +16,8 @@ GAP_NS = 10.0      # WLEN low between operations
 HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 45.0}
 STROBE_NS = 40.0   # WLEN to STB in test
 HOLD_NS = 1.0      # pins held after WLEN falls
-GRID_NS = 0.2      # solver breakpoints around each read's strobe, for decks run at reltol 1e-3
-STROBE_NS_AFTER = {"read_fast": (3.0, 9.0), "read_lp": (15.0, 38.0)}   # SAE 4.5-6 and 21-29 ns at the crossings
+GRID_NS = 0.2      # solver breakpoints around each read's strobe
+STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5-6.6 and 18-29 ns seen
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
 OPCODE = {"read": 0, "write": 1, "test1": 2, "test2": 3}
@@ -36,7 +36,6 @@ class Walk:
         self.points = {pin: [(0.0, self.level[pin])] for pin in PINS}
         self.checks = []
         self.marks = {}
-        self.grid = False
 
     def _set(self, pin, value, at):
         if self.level[pin] != value:
@@ -124,10 +123,10 @@ class Walk:
             # each source carries its pin's complement, because the kit inverters of drive.inc invert it
             text = " ".join(f"{t:.3f}n {'0' if v else '{vdd}'}" for t, v in points)
             lines.append(f"v_{pin} {pin}_src 0 pwl({text})")
-        if self.grid:
-            # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there,
-            # and at reltol 1e-3 it stepped across the latch's regeneration and left it on either side.
-            text = " ".join(f"{t:.3f}n {index % 2}" for index, t in enumerate(self.grid_ns(), start=1))
+        if grid := self.grid_ns():
+            # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
+            # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.
+            text = " ".join(f"{t:.3f}n {index % 2}" for index, t in enumerate(grid, start=1))
             lines.append(f"v_grid grid 0 pwl(0 0 {text})")
         return "\n".join(lines) + "\n"
 
@@ -234,7 +233,6 @@ def mc_test():
 def peak():
     """Reads and tests in the orders that stress the idle holds, on row 5 where the shorts sit."""
     walk = Walk("peak", columns=THREE_COLUMNS)
-    walk.grid = True
     clean = {"q_clean": 0, "q_sup": None, "q_gnd": None}
     # a short flags its column in its own test only, and the other test's answer is not defined
     flags = {1: {"q_clean": 0, "q_sup": 1, "q_gnd": None}, 2: {"q_clean": 0, "q_sup": None, "q_gnd": 1}}

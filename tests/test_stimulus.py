@@ -144,22 +144,22 @@ def test_decks_run_to_the_end_of_their_walks(name):
     assert stop_ns(ROOT / "benches" / f"{name}.sp") >= walk.t - 1e-9
 
 
-def test_peak_grid_covers_every_read_strobe():
-    walk = stimulus.peak()
+@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+def test_grid_covers_every_read_strobe(name):
+    walk = stimulus.WALKS[name]()
     grid = walk.grid_ns()
     reads = {(check["rise_ns"], check["kind"]) for check in walk.checks if check["kind"].startswith("read")}
-    assert len(reads) == 5
+    assert ("v_grid" in walk.spice()) == bool(reads)
     for rise, kind in reads:
         start, stop = stimulus.STROBE_NS_AFTER[kind]
         inside = [t for t in grid if rise + start - 1e-9 <= t <= rise + stop + 1e-9]
         assert inside[0] == pytest.approx(rise + start) and inside[-1] == pytest.approx(rise + stop)
         assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
-    # nothing outside the read windows, and no test window gets one
+    # nothing inside a test's window
     tests = [(check["rise_ns"], check["sample_ns"]) for check in walk.checks if check["kind"].startswith("test")]
     assert not any(rise < t < sample for t in grid for rise, sample in tests)
-    assert "v_grid" in walk.spice()
 
 
-@pytest.mark.parametrize("name", sorted(set(stimulus.WALKS) - {"peak"}))
-def test_only_peak_has_a_grid(name):
-    assert "v_grid" not in stimulus.WALKS[name]().spice()
+def test_grid_is_given_where_the_reads_are():
+    assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 5
+    assert stimulus.mc_read().grid_ns() and not stimulus.mc_test().grid_ns() and not stimulus.write().grid_ns()
