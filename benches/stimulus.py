@@ -16,7 +16,7 @@ GAP_NS = 10.0      # WLEN low between operations
 HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 45.0}
 STROBE_NS = 40.0   # WLEN to STB in test
 HOLD_NS = 1.0      # pins held after WLEN falls
-GRID_NS = 0.2      # solver breakpoints around each read's strobe
+GRID_NS = 0.2      # solver breakpoints around each read's strobe (low-power ones only where asked)
 STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5-6.6 and 18-29 ns seen
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
@@ -36,6 +36,7 @@ class Walk:
         self.points = {pin: [(0.0, self.level[pin])] for pin in PINS}
         self.checks = []
         self.marks = {}
+        self.grid_lp = False
 
     def _set(self, pin, value, at):
         if self.level[pin] != value:
@@ -107,9 +108,10 @@ class Walk:
         return self.t + GAP_NS
 
     def grid_ns(self):
-        """Breakpoint times over every read's strobe window, GRID_NS apart."""
+        """Breakpoint times over each fast read's strobe window, and each low-power one's if grid_lp."""
+        kinds = ("read_fast", "read_lp") if self.grid_lp else ("read_fast",)
         times = set()
-        for rise, kind in {(check["rise_ns"], check["kind"]) for check in self.checks if check["kind"] in STROBE_NS_AFTER}:
+        for rise, kind in {(check["rise_ns"], check["kind"]) for check in self.checks if check["kind"] in kinds}:
             start, stop = STROBE_NS_AFTER[kind]
             steps = round((stop - start) / GRID_NS)
             times.update(round(rise + start + step * GRID_NS, 3) for step in range(steps + 1))
@@ -126,6 +128,8 @@ class Walk:
         if grid := self.grid_ns():
             # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
             # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.
+            # A low-power window is 20 ns long, so only decks at reltol 1e-3 get it; at 1e-4 a 1 ns step
+            # limit has been enough there.
             text = " ".join(f"{t:.3f}n {index % 2}" for index, t in enumerate(grid, start=1))
             lines.append(f"v_grid grid 0 pwl(0 0 {text})")
         return "\n".join(lines) + "\n"
@@ -233,6 +237,7 @@ def mc_test():
 def peak():
     """Reads and tests in the orders that stress the idle holds, on row 5 where the shorts sit."""
     walk = Walk("peak", columns=THREE_COLUMNS)
+    walk.grid_lp = True
     clean = {"q_clean": 0, "q_sup": None, "q_gnd": None}
     # a short flags its column in its own test only, and the other test's answer is not defined
     flags = {1: {"q_clean": 0, "q_sup": 1, "q_gnd": None}, 2: {"q_clean": 0, "q_sup": None, "q_gnd": 1}}

@@ -111,10 +111,10 @@ Its limit is the column's access_fast row (10 ns).
      - 28.3
      - 21.1
    * - latch_check errors, t_decide_ns
-     - 0, 1.06
-     - 0, 0.53
-     - 0, 0.34
-     - 0, 1.06
+     - 0, 1.09
+     - 0, 0.55
+     - 0, 0.35
+     - 0, 1.09
    * - ctrl_check errors, t_wl_ns
      - 0, 0.40
      - 0, 0.25
@@ -146,10 +146,10 @@ Its limit is the column's access_fast row (10 ns).
      - 0
      - 0
    * - read_fast access_ns
-     - 6.23, 6.49, 6.17
-     - 4.76, 4.96, 4.69
-     - 6.08, 6.29, 6.05
-     - 5.87, 6.19, 5.78
+     - 6.28, 6.55, 6.20
+     - 4.78, 5.00, 4.72
+     - 6.09, 6.32, 6.06
+     - 5.91, 6.25, 5.82
 
 What was not run: bias and refmirror have no bench of their own and were exercised only through
 read_fast. conveyor_check's error is the worst over a 0 to 25 uA sweep, which at ff is the
@@ -163,13 +163,18 @@ ff_hot). The sense timer's fast-range delay falls to 4.45 ns at ff_hot_low, belo
 fastest sign-off corner that core_read uses for its strobe, and read_fast still reads every state
 there.
 
-clamp_loop, conveyor_loop and read_fast were run again at every crossing after the clamp gained its
-range-step capacitor (Design failures, Clamp gate behind a range change), the decks' pins were given
-kit inverters instead of buffers and read_fast's step limit was raised to 5 ns
-(`benches/crossings.sh clamp_loop conveyor_loop read_fast`, schematic). conveyor_loop now alters its
-sources instead of parsing the deck again and gave the same figures as before. At ff_wcs the AP read
-after a P read gave 6.29 ns. The same deck at a 1 ns step limit gave 5.16 ns, because Q rose 0.6 ns
-before SAE while outa and outb were both low. A NOR latch whose inputs are both low cannot change
-state, so we take this as the solver jumping the output latch over a 1 ns step rather than a path in
-the circuit.
+latch_check and read_fast were run again at every crossing after the latch gained its reset switches
+for the unselected pairs' sources and the read walks their breakpoints over the strobe (Design
+failures, Good cells flagged at ff_hot by the idle test pair, and Reads decided between two time
+points). The figures above are from that run (`benches/crossings.sh latch_check read_fast`,
+schematic), and read_fast gave the same access times to 0.01 ns once its step limit was back at 1 ns.
 
+Before that, clamp_loop, conveyor_loop and read_fast were run at every crossing after the clamp
+gained its range-step capacitor (Design failures, Clamp gate behind a range change), the decks' pins
+were given kit inverters instead of buffers and read_fast's step limit was raised to 5 ns for a while
+(`benches/crossings.sh clamp_loop conveyor_loop read_fast`, schematic). conveyor_loop now alters its
+sources instead of parsing the deck again and gave the same figures as before. In that run the AP read
+after a P read at ff_wcs gave 6.29 ns, and the same deck at a 1 ns step limit, without breakpoints, gave 5.16 ns, because Q
+rose 0.6 ns before SAE while outa and outb were both low. A NOR latch whose inputs are both low cannot
+change state, so this was the solver jumping the output latch over a step. That step lay inside the
+window that the breakpoints now cover.

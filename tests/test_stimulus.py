@@ -148,7 +148,8 @@ def test_decks_run_to_the_end_of_their_walks(name):
 def test_grid_covers_every_read_strobe(name):
     walk = stimulus.WALKS[name]()
     grid = walk.grid_ns()
-    reads = {(check["rise_ns"], check["kind"]) for check in walk.checks if check["kind"].startswith("read")}
+    kinds = ("read_fast", "read_lp") if name == "peak" else ("read_fast",)
+    reads = {(check["rise_ns"], check["kind"]) for check in walk.checks if check["kind"] in kinds}
     assert ("v_grid" in walk.spice()) == bool(reads)
     for rise, kind in reads:
         start, stop = stimulus.STROBE_NS_AFTER[kind]
@@ -163,3 +164,8 @@ def test_grid_covers_every_read_strobe(name):
 def test_grid_is_given_where_the_reads_are():
     assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 5
     assert stimulus.mc_read().grid_ns() and not stimulus.mc_test().grid_ns() and not stimulus.write().grid_ns()
+    # a low-power strobe window gets breakpoints in peak only
+    lp_rise = [check["rise_ns"] for check in stimulus.read_bench("read_lp", 0).checks][0]
+    assert not stimulus.read_bench("read_lp", 0).grid_ns()
+    assert any(check["kind"] == "read_lp" for check in stimulus.peak().checks) and stimulus.peak().grid_lp
+    assert lp_rise > 0
