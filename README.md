@@ -50,47 +50,46 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision abce4b4 (figures
-repeated exactly by the run on b800603)
+Every figure below comes from the sign-off run that CI made on a clean clone of revision 8e301db
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. glacol.toml ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
-readcore.toml SIGNOFF PASS; the run took 1493 s and 104.6 CPU minutes on 8 cores, and the one on
-b800603 1477 s and 103.0: over the 100 CPU minutes CI should stay within (Deck run times,
+readcore.toml SIGNOFF PASS; the run took 1096 s and 76.0 CPU minutes on 8 cores (Deck run times,
 [doc/cpu_time.rst](doc/cpu_time.rst)).
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
-| access_fast | 10 ns | 6.90 ns | ss_cold | 3.10 ns | met |
-| access_lp | 40 ns | 28.32 ns | ss_cold | 11.68 ns | met |
-| supply_lp | 30 uA at tt | 26.45 uA | tt | 3.55 uA | met |
-| peak_current | 30 uA | 35.93 uA | ss_cold | -5.93 uA | missed, pending |
+| access_fast | 10 ns | 6.97 ns | ss_cold | 3.03 ns | met |
+| access_lp | 40 ns | 28.37 ns | ss_cold | 11.63 ns | met |
+| supply_lp | 30 uA at tt | 26.48 uA | tt | 3.52 uA | met |
+| peak_current | 30 uA | 36.03 uA | ss_cold | -6.03 uA | missed, pending |
 | write_p2ap | 20 ns | 6.24 ns | ss_cold | 13.76 ns | met |
-| mc_read | 0 errors | 0 | every corner | worst SN split 155 mV (ss_cold) | met |
-| mc_test | 0 errors | 0 | every corner | worst TN split 16.1 mV (sf) | met |
+| mc_read | 0 errors | 0 | every corner | worst SN split 142 mV (ss_cold) | met |
+| mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV (sf) | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
 | function | 0 wrong bits | 0 | every corner | | met |
-| pm_clamp_fast | 60 deg | 88.1 deg | ss_cold | 28.1 deg | met |
-| pm_clamp_lp | 60 deg | 88.5 deg | ss_cold | 28.5 deg | met |
+| pm_clamp_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
+| pm_clamp_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
-| pm_conveyor_sl | 60 deg | 78.2 deg | ss_cold | 18.2 deg | met |
+| pm_conveyor_sl | 60 deg | 78.1 deg | ss_cold | 18.1 deg | met |
 | startup | 0 wrong results | 0 | every corner | | met |
+| peak_reads (own row) | 0 wrong answers | 0 | every corner | | met |
 | supply_fast (reported) | none | 62.3 uA | tt | | reported |
 | gnd_short_50k (stretch) | 0 misses | 0 | every corner | | met |
-| read_0v9 (stretch) | 40 ns | 28.67 ns | ss_cold | 11.3 ns | met |
+| read_0v9 (stretch) | 40 ns | 28.75 ns | ss_cold | 11.25 ns | met |
 | model_agreement, seq_bench, seq_reset, seq_route, four seq slack rows | | no figure | | | not built, pending |
 
 The drawn read core (signoff/readcore.toml, corners tt, ss_cold and ff_hot): DRC clean and LVS
-matched for clamp (2390.6 um2, 167.5 fF of extracted wiring), refmirror (313.7 um2, 32.3 fF) and latch
-(285.8 um2, 68.1 fF).
+matched for clamp (2390.6 um2, 181.0 fF of extracted wiring), refmirror (313.7 um2, 32.3 fF) and latch
+(285.8 um2, 75.5 fF).
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
-| core_access_fast | 10 ns | 5.92 ns | ss_cold | 4.08 ns | met |
-| core_pm_fast | 60 deg | 88.1 deg | ss_cold | 28.1 deg | met |
-| core_pm_lp | 60 deg | 88.5 deg | ss_cold | 28.5 deg | met |
+| core_access_fast | 10 ns | 5.95 ns | ss_cold | 4.05 ns | met |
+| core_pm_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
+| core_pm_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | latch_decisions (own row) | 0 errors | 0 | every corner | | met |
 
 Both planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl, and
@@ -98,7 +97,7 @@ latch_test_pair_swapped (a layout slip) by LVS of the latch. The block benches a
 no corner covers are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, schematic).
 
 peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
-the read hold, and the fast-range P reference of that column then carries about 35 uA in reads. Every
+the read hold, and the fast-range P reference of that column then carries about 36 uA in reads. Every
 read and test of a clean column and every test of a short column stays under 25 uA. The cause and the
 attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the design
 review ([doc/design_review.rst](doc/design_review.rst)). The model, the sequencer with its flow and
