@@ -165,7 +165,7 @@ def test_grid_is_given_where_the_reads_are():
     assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 5
     assert stimulus.mc_read().grid_ns() and not stimulus.mc_test().grid_ns() and not stimulus.write().grid_ns()
     # a low-power strobe window gets breakpoints in peak only
-    lp_rise = [check["rise_ns"] for check in stimulus.read_bench("read_lp", 0).checks][0]
     assert not stimulus.read_bench("read_lp", 0).grid_ns()
-    assert any(check["kind"] == "read_lp" for check in stimulus.peak().checks) and stimulus.peak().grid_lp
-    assert lp_rise > 0
+    peak = stimulus.peak()
+    lp_rise = next(check["rise_ns"] for check in peak.checks if check["kind"] == "read_lp")
+    assert any(abs(t - (lp_rise + 25.0)) < 1e-6 for t in peak.grid_ns())
