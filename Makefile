@@ -6,12 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: setup column bench stim layout plots crossings unit signoff test clean
+.PHONY: setup column bench stim layout plots crossings sweep unit signoff test clean
 
 # Python packages the benches and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
-	$(PYTHON) -c 'import pytest'
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy scipy matplotlib
+	$(PYTHON) -c 'import pytest, numpy, scipy, matplotlib'
 
 # main job: the sixteen-row walk at the typical corner
 column: setup layout
@@ -36,6 +36,18 @@ plots: layout
 # block benches at the crossings of the supply, temperature and process ranges (outside CI)
 crossings:
 	benches/crossings.sh
+
+# detection against short resistance: the model bench at every corner, then the sweep at the
+# typical and the worst corner with column points on transistors (outside CI, output committed)
+SWEEP_CORNERS := tt ss_cold ff_hot sf fs
+sweep: setup layout
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim signoff/glacol.toml model --corner $$corner || echo "model bench at $$corner did not pass"; \
+		cp -r build/signoff/glacol.sim.model/spec/model/$$corner build/sweep/ || exit 1; \
+	done
+	$(PYTHON) -m model.sweep doc/detection_sweep.csv doc/detection_sweep.png $(addprefix build/sweep/,$(SWEEP_CORNERS))
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

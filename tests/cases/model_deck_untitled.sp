@@ -1,0 +1,4 @@
+.include analog/cell.sp
+.control
+op
+.endc
