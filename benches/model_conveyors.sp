@@ -40,7 +40,7 @@ save v(bl) v(sl) v(vblt) v(vslt) v(vtn) i(vcb) i(vcs)
 + @n.xsl.xmc.nsg13_lv_nmos[gm] @n.xsl.xmc.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gds]
 dc ibl -40u 100u 1u
 wrdata model_bl.txt v(bl) v(vblt) i(vcb) @n.xbl.xmd.nsg13_lv_pmos[gm] @n.xbl.xmd.nsg13_lv_pmos[ids] @n.xbl.xmc.nsg13_lv_pmos[gm] @n.xbl.xmc.nsg13_lv_pmos[ids] @n.xbl.xmc.nsg13_lv_pmos[gds]
-dc isl -40u 200u 1u
+dc isl -40u 400u 2u
 wrdata model_sl.txt v(sl) v(vslt) i(vcs) @n.xsl.xmd.nsg13_lv_nmos[gm] @n.xsl.xmd.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gm] @n.xsl.xmc.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gds]
 
 * ITH: holder current at no line current with ITH off, in Test 1 and in Test 2

@@ -29,8 +29,8 @@ voutb xdut.outb 0 0
 hnoise nout 0 poly(2) vouta voutb 0 1 -1
 
 * One finger (2u x 0.2u) of a read and of a Test 1 input device, its terminals copied from the
-* held latch, gives the pair's own gm/ID. The latch's gain cannot: in Test 1 the idle Test 2
-* pair ties pa to pb through its floating sources.
+* held latch, gives the pair's own gm/ID. The held latch's gain is not that pair's gm, because
+* in test the read pair shares the tail and the idle Test 2 pair hangs on pa and pb.
 efgr fgr 0 sn 0 1
 efsr fsr 0 xdut.src 0 1
 efdr fdr 0 xdut.pa 0 1

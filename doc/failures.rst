@@ -210,3 +210,27 @@ instead step at most 1 ns, and mc_read's limit was lowered from 2 ns: its sample
 reads right at 1 ns, 0.5 ns and 0.25 ns, and wrong at 2 ns (hand runs of the CI deck). peak read every
 cell right at every corner with its breakpoints, and mc_read every cell at ff_hot (`signoff sim`,
 extracted core).
+
+Test 1 output read as the half-sum of both tests
+------------------------------------------------
+
+The model's transistor deck first took I_SL' - I_BL' as the half-sum of the TN probe current in Test 1
+and in Test 2, on the reasoning that ITH enters TN in one test and leaves it in the other. The two
+tests do not use the same ITH, though. Test 1 sources it from a PMOS copy of VBP (xth1) and Test 2
+sinks it through an NMOS copy of VBN (xth2), and the two differ by 14 % at tt (2.12 against 1.83 uA)
+and by 20 % at ss_cold (2.04 against 1.63 uA, model_conveyors). The half-sum was therefore off by half
+their difference, and the model seemed to disagree with the transistors by 1.4 to 5.1 % over the
+corners (hand runs of benches/model_column.sp). The deck now adds the drain current of the ITH device
+of each test to that test's probe current. Both tests then give the same output to within 5 nA, and
+the model agrees within 1 % at every corner (`signoff sim signoff/glacol.toml model`, schematic
+column with the extracted read core).
+
+Line currents of a strong short did not settle
+----------------------------------------------
+
+The model first found the line currents by iterating between the cells and the conveyors' level
+tables. With a 1 kOhm supply short on the selected row the inner node rises above BL, the cell drives
+current into BL, and conv_bl, which can only source, lets BL rise steeply along its table. The
+iteration then jumped between BL at 0.41 and 0.98 V without end. Each line current is now the root of
+its own balance (brentq), which is monotonic in that current, so every short from 1 kOhm to 10 MOhm
+has its one solution.

@@ -105,9 +105,10 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(assemble(deck, self.header, self.netlist, f"{name} at {self.corner}", params))
         environment = dict(os.environ)
-        environment.setdefault("PDK", "ihp-sg13g2")
         if "SPICE_USERINIT_DIR" not in environment:
-            # hand runs: the kit's init with one thread, as signoff gives every run
+            # Hand runs get the kit's init with one thread, as signoff gives every run. PDK is set
+            # here because a shell may name another kit.
+            environment["PDK"] = "ihp-sg13g2"
             init = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
             if not init.is_file():
                 raise ModelError(f"{init}: no ngspice init")

@@ -19,6 +19,7 @@ from .testpath import TEST_OF, flag_probability, good_flags, output
 GENERATOR = "make sweep (python3 -m model.sweep)"
 RESISTANCES = np.logspace(3, 7, 41)
 POINTS = [2e3, 20e3, 50e3, 200e3, 1e6, 5e6]
+AGREEMENT_PCT = 15
 CASES = [("selected", "p"), ("selected", "ap"), ("unselected", "p"), ("unselected", "ap")]
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf": 1.2, "fs": 1.2}
 
@@ -83,12 +84,18 @@ def transistor_rows(params, folder):
                    "resistance_ohm": resistance, "test": test}
             result = flag_probability(params, kind, resistance, "selected", "p")
             row["model_output_ua"] = result["output"] * 1e6
+            row["inside_conveyor_range"] = int(result["currents"]["inside"])
             try:
                 run = runner.run("model_column", overrides, tag=f"column_{kind}_{resistance:g}")
                 measured = run[f"column_test{test}_ua"]
                 row["column_output_ua"] = measured
                 row["error_pct"] = abs(row["model_output_ua"] - measured) / abs(measured) * 100
-                row["note"] = ""
+                notes = []
+                if row["error_pct"] > AGREEMENT_PCT:
+                    notes.append(f"misses by more than {AGREEMENT_PCT} %")
+                if not row["inside_conveyor_range"]:
+                    notes.append("a line current outside the conveyor bench's sweep")
+                row["note"] = "; ".join(notes)
             except ModelError as error:
                 row["column_output_ua"] = ""
                 row["error_pct"] = ""
