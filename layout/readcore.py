@@ -717,10 +717,10 @@ def draw_latch():
     blk = Block("latch")
 
     # rows: Activ bottoms, strap tracks inside a 2 um row, gate bars below
-    yn, y4, y3, y2, y1 = 0.7, 4.6, 7.6, 10.6, 13.6
+    yn, y4, y3, y2, y1, y0 = 0.7, 4.6, 7.6, 10.6, 13.6, 16.6
     T = lambda yb, k: yb + (0.3, 0.8, 1.3, 1.75)[k]
     G = lambda yb: yb - 0.29
-    ytap, ytop, ybot = 16.2, 17.45, -3.78
+    ytap, ytop, ybot = 19.2, 20.45, -3.78
     xedge = 6.6
 
     def dev(model, w, l, ng, yb, inner=None, s=0):
@@ -739,26 +739,41 @@ def draw_latch():
         return d
 
     # centre column: tail and selects
-    tail = dev(PMOS, 16, 0.13, 8, y1)
+    tail = dev(PMOS, 16, 0.13, 8, y0)
+    selrd = dev(PMOS, 8, 0.13, 4, y1)
     selt1 = dev(PMOS, 8, 0.13, 4, y2)
     selt2 = dev(PMOS, 8, 0.13, 4, y3)
     seltst = dev(PMOS, 8, 0.13, 4, y4)
-    rstp = dev(NMOS, 1, 0.13, 1, yn)
     bars = {k: gate_bar(blk, d, "bottom") for k, d in
-            dict(tail=tail, selt1=selt1, selt2=selt2, seltst=seltst).items()}
-    gate_pad(blk, rstp, "top")
+            dict(tail=tail, selrd=selrd, selt1=selt1, selt2=selt2, seltst=seltst).items()}
+
+    # pa-pb short as two fingers, with srd on the shared middle diffusion, which goes up the axis
+    # on Metal4 to the read pair's sources
+    rstp = dev(NMOS, 2, 0.13, 2, yn)
+    gate_bar(blk, rstp, "top")
+    grown_via(blk, 0, yn + 0.5, M1, M4, tall=True)
+    grown_via(blk, 0, T(y1, 0), M2, M4, tall=True)
+    wire(blk, M4, 0, yn + 0.5, 0, T(y1, 0))
 
     # centre trunks (Metal3); saeb, which falls at every strobe, runs up both sides alike so that
     # outa and outb see the same coupling from it
-    xsrc, xstst, xsaeb, xt1b, xt1, xrd = -0.45, 0.45, 1.05, 2.05, 1.55, -1.55
+    xsrc, xstst, xsaeb, xt1b, xt1, xrd = -0.5, 0.5, 1.05, 2.05, 1.55, -1.55
 
     # tail sources straight up into the tap rail
     sd = tail["sd"]
     for s in sd[0::2]:
         blk.box(M1, s.left, s.top, s.right, ytap + 0.1)
-    blk.via(xsrc, T(y1, 0), M2, M3)
+    strap(blk, sd[1::2], T(y0, 0), xsrc)
+    blk.via(xsrc, T(y0, 0), M2, M3)
     for s in (-1, 1):
-        via13(blk, s * xsaeb, G(y1))
+        via13(blk, s * xsaeb, G(y0))
+
+    sd = selrd["sd"]
+    strap(blk, sd[0::2], T(y1, 2), xsrc)
+    blk.via(xsrc, T(y1, 2), M2, M3)
+    b = bars["selrd"]
+    blk.box(M1, -xt1b - 0.15, b.bottom, b.right, b.top)
+    via13(blk, -xt1b, G(y1))
 
     sd = selt1["sd"]
     strap(blk, sd[0::2], T(y2, 2), xsrc)
@@ -775,7 +790,9 @@ def draw_latch():
     via13(blk, xt1, G(y3))
 
     sd = seltst["sd"]
-    strap(blk, sd[0::2], T(y4, 0), xsrc)
+    # src rises at every strobe, and outb's jog on the axis lies under its centre stripe, so the
+    # strap runs on over outa's line. Without it outa took 0.08 fF from src and outb 0.11 fF.
+    strap(blk, sd[0::2], T(y4, 0), xsrc, 1.7)
     blk.via(xsrc, T(y4, 0), M2, M3)
     strap(blk, sd[1::2], T(y4, 1), xstst)
     blk.via(xstst, T(y4, 1), M2, M3)
@@ -783,16 +800,15 @@ def draw_latch():
     blk.box(M1, xrd - 0.15, b.bottom, b.right, b.top)
     via13(blk, xrd, G(y4), True)
 
-    wire(blk, M3, xsrc, T(y4, 0), xsrc, T(y1, 0))
+    wire(blk, M3, xsrc, T(y4, 0), xsrc, T(y0, 0))
     wire(blk, M3, xstst, T(y4, 1), xstst, T(y3, 2))
-    wire(blk, M3, xrd, G(y4), xrd, ytop - 0.1)
 
     # the two halves, b mirrored from a
     xin, xcp, xrst, xpa = 2.9, 2.9, 4.21, 5.9
     xrsts, xst1, xst2, xfoot1, xfoot2 = 5.24, 3.75, 4.25, 4.87, 5.35
     ystrap, ystep, ytrim, ltrim = yn + 0.2, 2.45, 2.9, 1.35
     ya, yb = 3.35, 3.8
-    ytn, yvtn = 16.45, 17.0
+    ytn, yvtn = 19.45, 20.0
     half = {}
     for s in (-1, 1):
         # input pairs, a: read SN, test1 VTN, test2 TN; b: read VSN, test1 TN, test2 VTN
@@ -823,7 +839,7 @@ def draw_latch():
         blk.via(s * xpa, T(y4, 2), M2, M3)
         wire(blk, M3, s * xpa, T(y1, 1), s * xpa, yn + 0.75)
         blk.via(s * xpa, yn + 0.75, M2, M3)
-        near = rstp["sd"][0] if s < 0 else rstp["sd"][1]
+        near = rstp["sd"][0] if s < 0 else rstp["sd"][2]
         strap(blk, [near], yn + 0.75, s * xpa)
 
         # regeneration: drain link on Metal3, gate link on Metal1
@@ -879,7 +895,7 @@ def draw_latch():
         blk.place(pcell("ptap1"), s * 5.7 - 0.39, -0.49)
 
     # input sources with their select drains, one strap per row
-    for key, yrow, centre in (("read", y1, tail), ("test1", y2, selt1), ("test2", y3, selt2)):
+    for key, yrow, centre in (("read", y1, selrd), ("test1", y2, selt1), ("test2", y3, selt2)):
         stripes = half[-1][key]["sd"][0::2] + centre["sd"][1::2] + half[1][key]["sd"][0::2]
         strap(blk, stripes, T(yrow, 0))
 
@@ -928,10 +944,11 @@ def draw_latch():
         via13(blk, s * 6.4, ybot)
         wire(blk, M3, s * 6.4, ybot, s * 6.4, ytap + 0.5)
 
-    # SR latch and control inverters below the core, flipped onto the VSS rail: nor a, the saeb
-    # inverter on the axis, nor b mirrored from a, then the t1b inverter, whose output is static
-    # while the latch decides
+    # SR latch and control inverters below the core, flipped onto the VSS rail: the rdb inverter,
+    # nor a, the saeb inverter on the axis, nor b mirrored from a, then the t1b inverter. rdb and
+    # t1b are static while the latch decides.
     xn = 2.64                     # outer edge of each nor
+    blk.place(stdcell("sg13g2_inv_1"), -xn - 1.44, 0, 0, True)
     blk.place(stdcell("sg13g2_nor2_1"), -xn, 0, 0, True)
     blk.place(stdcell("sg13g2_inv_1"), -0.72, 0, 0, True)
     blk.place(stdcell("sg13g2_nor2_1"), xn, 0, 2)
@@ -953,7 +970,7 @@ def draw_latch():
     wire(blk, M2, -xsaeb, ysb, xsaeb, ysb)
     for s in (-1, 1):
         blk.via(s * xsaeb, ysb, M2, M3)
-        wire(blk, M3, s * xsaeb, ysb, s * xsaeb, G(y1))
+        wire(blk, M3, s * xsaeb, ysb, s * xsaeb, G(y0))
     # SAE in on Metal4, clear of the Q and qb crossing
     xsae = -0.25
     via13(blk, xsae, ypin)
@@ -961,27 +978,29 @@ def draw_latch():
     blk.box(M3, xsae - 0.15, ypin - 0.25, xsae + 0.15, ypin + 0.25)
     blk.pin("SAE", M4, xsae - 0.15, ybot - 0.42, xsae + 0.15, ypin)
 
-    # t1b from its inverter to selt1, with a VSS stub at the mirror place: both are quiet while the
-    # latch decides, so outa and outb take the same load from them
+    # t1b to selt1 and rdb to selrd, mirror images; the t1b trunk runs on past selt1 as far as rdb
+    # goes, so outa and outb take the same load from the two quiet lines
     xy = xn + 1.44 - 0.97
-    blk.via(xy, -2.2, M1, M2)
-    wire(blk, M2, xy, -2.2, xt1b, -2.2)
-    blk.via(xt1b, -2.2, M2, M3)
-    wire(blk, M3, xt1b, -2.2, xt1b, G(y2))
-    via13(blk, -xt1b, 0.0)
-    wire(blk, M3, -xt1b, -2.2, -xt1b, G(y2))
+    for s in (-1, 1):
+        blk.via(s * xy, -2.2, M1, M2)
+        wire(blk, M2, s * xy, -2.2, s * xt1b, -2.2)
+        blk.via(s * xt1b, -2.2, M2, M3)
+        wire(blk, M3, s * xt1b, -2.2, s * xt1b, G(y1))
 
-    # T1 from its inverter's input to selt2, at the mirror place of RD; it crosses to the centre on
-    # Metal4, below outb's input
+    # T1 to selt2 and RD to seltst from their inverters' inputs, mirror images that cross to the
+    # centre on Metal4 below the nor inputs and stay on it past the Q crossing; RD runs on as far
+    # as T1 goes
     xti = xn + 1.44 - 0.47
-    yt1 = -2.45
-    via13(blk, xti, ypin)
-    wire(blk, M3, xti, ypin, xti, yt1)
-    blk.via(xti, yt1, M3, M4)
-    wire(blk, M4, xti, yt1, xt1, yt1)
-    blk.via(xt1, yt1, M3, M4)
-    wire(blk, M3, xt1, yt1, xt1, G(y3))
-    blk.pin("T1", M3, xti - 0.1, ybot - 0.42, xti + 0.1, ypin)
+    yt1, yup = -2.45, -1.2
+    for s, net, x in ((1, "T1", xt1), (-1, "RD", xrd)):
+        via13(blk, s * xti, ypin)
+        wire(blk, M3, s * xti, ypin, s * xti, yt1)
+        blk.via(s * xti, yt1, M3, M4)
+        wire(blk, M4, s * xti, yt1, x, yt1)
+        wire(blk, M4, x, yt1, x, yup)
+        blk.via(x, yup, M3, M4)
+        wire(blk, M3, x, yup, x, G(y3))
+        blk.pin(net, M3, s * xti - 0.1, ybot - 0.42, s * xti + 0.1, ypin)
 
     # Q and qb crossing over the saeb inverter
     blk.via(-xb, -2.45, M1, M2)
@@ -996,7 +1015,7 @@ def draw_latch():
     wire(blk, M3, -xb, -3.0, -xb, ypin)
 
     # inputs at the top
-    for net, x in (("SN", -3.75), ("VSN", 3.75), ("RD", xrd)):
+    for net, x in (("SN", -3.75), ("VSN", 3.75)):
         blk.pin(net, M3, x - 0.1, ytop - 0.4, x + 0.1, ytop)
     blk.pin("TN", M4, -xedge, ytn - 0.15, xedge, ytn + 0.15)
     blk.pin("VTN", M4, -xedge, yvtn - 0.15, xedge, yvtn + 0.15)
