@@ -3,9 +3,12 @@ vdd vdd 0 {vdd}
 
 * Twelve decisions, 10 ns apart, with Q expected to toggle on each one:
 * read with VSN at 0.4 V, then Test 2 and Test 1 with VTN at 0.35 V.
-* SN sits at VSN during the tests, which leaves the read pair on as the worst case.
+* In the tests SN stands 30 mV off VSN against each answer. The read pair is deselected there,
+* and a read pair left on the tail turns the 10 mV decisions.
 .param tcase=10n
-vsnsrc snsrc 0 pwl(0 0 5n 0 5.2n 0.41 15n 0.41 15.2n 0.39 25n 0.39 25.2n {vdd} 35n {vdd} 35.2n 0 45n 0 45.2n 0.4)
+vsnsrc snsrc 0 pwl(0 0 5n 0 5.2n 0.41 15n 0.41 15.2n 0.39 25n 0.39 25.2n {vdd} 35n {vdd} 35.2n 0 45n 0
++ 45.2n 0.37 55n 0.37 55.2n 0.43 65n 0.43 65.2n 0.37 75n 0.37 75.2n 0.43 85n 0.43
++ 85.2n 0.37 95n 0.37 95.2n 0.43 105n 0.43 105.2n 0.37 115n 0.37 115.2n 0.43)
 vtnsrc tnsrc 0 pwl(0 0.35 45n 0.35 45.2n 0.36 55n 0.36 55.2n 0.34 65n 0.34 65.2n {vdd} 75n {vdd} 75.2n 0
 + 85n 0 85.2n 0.34 95n 0.34 95.2n 0.36 105n 0.36 105.2n 0 115n 0 115.2n {vdd})
 vvsn vsnref 0 0.4
