@@ -210,3 +210,24 @@ instead step at most 1 ns, and mc_read's limit was lowered from 2 ns: its sample
 reads right at 1 ns, 0.5 ns and 0.25 ns, and wrong at 2 ns (hand runs of the CI deck). peak read every
 cell right at every corner with its breakpoints, and mc_read every cell at ff_hot (`signoff sim`,
 extracted core).
+
+Read pair in the test decision
+------------------------------
+
+The latch's read pair had no select of its own, so in test it stayed on the tail beside the selected
+test pair, with its gates on SN and VSN, which the equalizer holds together while VSN drifts after a
+read. A copy of latch_check with SN held 10 mV off VSN against each test's answer turned two of the
+10 mV Test 2 decisions, and 15 mV turned four (hand runs on the schematic at tt), so the read pair
+weighed about as much as the test pair and its offset entered every test. The read pair now has a
+select on the complement of RD, sized like the test selects, and its common source srd is the middle
+of the pa-pb reset short, so it starts each decision level with pa and pb. Then every test decision
+came out right with SN up to 300 mV off VSN (schematic at tt) and 100 mV off (extracted latch at tt,
+ss_cold and ff_hot), and latch_check now holds SN 30 mV off VSN in its tests. Decisions take longer,
+because the tail now lifts src from the reset level in reads too and a test has only its own pair's
+current: latch_check's slowest went from 0.60 to 0.71 ns at tt on the extracted latch.
+
+Drawn, the read decision first leaned about 0.75 mV further towards Q = 1 than on the schematic,
+because src now swings from the reset level and outb's jog on the axis took 0.03 fF more from it
+than outa did. The src strap of the test select seltst now runs on over outa's line, and the
+extracted latch then switches within 0.25 mV of the schematic in read and both tests (threshold
+sweeps in 0.25 mV steps at tt, hand runs).
