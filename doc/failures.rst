@@ -118,7 +118,7 @@ it at 18 uA. There the SL sink needs its gate f at about 0.14 V, and the amplifi
 so the loop gain collapsed. The loads are now w=4u l=1u, and the error is 19 mV at ff_hot and 11 mV
 at tt with no load (conveyor_check, hand runs on the schematic). BL shows the same at its other end,
 30 mV above VBLT with no load at ff_hot, because the PMOS input pair cannot lift the driver's gate
-near VDD - |Vtp|. It falls to 2.5 mV at 18 uA, which is where a test runs, and a smaller driver that
+near VDD - the PMOS threshold. It falls to 2.5 mV at 18 uA, which is where a test runs, and a smaller driver that
 cured it at ff_hot put 50 mV of error on BL at ss_cold, so conv_bl was left as it is.
 
 Extracted latch with a built-in offset
@@ -234,3 +234,24 @@ current into BL, and conv_bl, which can only source, lets BL rise steeply along 
 iteration then jumped between BL at 0.41 and 0.98 V without end. Each line current is now the root of
 its own balance (brentq), which is monotonic in that current, so every short from 1 kOhm to 10 MOhm
 has its one solution.
+
+Read pair in the test decision
+------------------------------
+
+The latch's read pair had no select of its own, so in test it stayed on the tail beside the selected
+test pair, with its gates on SN and VSN, which the equalizer holds together while VSN drifts after a
+read. A copy of latch_check with SN held 10 mV off VSN against each test's answer turned two of the
+10 mV Test 2 decisions, and 15 mV turned four (hand runs on the schematic at tt), so the read pair
+weighed about as much as the test pair and its offset entered every test. The read pair now has a
+select on the complement of RD, sized like the test selects, and its common source srd is the middle
+of the pa-pb reset short, so it starts each decision level with pa and pb. Then every test decision
+came out right with SN up to 300 mV off VSN (schematic at tt) and 100 mV off (extracted latch at tt,
+ss_cold and ff_hot), and latch_check now holds SN 30 mV off VSN in its tests. Decisions take longer,
+because the tail now lifts src from the reset level in reads too and a test has only its own pair's
+current: latch_check's slowest went from 0.60 to 0.71 ns at tt on the extracted latch.
+
+Drawn, the read decision first leaned about 0.75 mV further towards Q = 1 than on the schematic,
+because src now swings from the reset level and outb's jog on the axis took 0.03 fF more from it
+than outa did. The src strap of the test select seltst now runs on over outa's line, and the
+extracted latch then switches within 0.25 mV of the schematic in read and both tests (threshold
+sweeps in 0.25 mV steps at tt, hand runs).
