@@ -20,7 +20,7 @@ xload_gnd qb_gnd q_gnd vdrv 0 sg13g2_buf_1
 rdefect_sup xsup.xc4.nx vdd 200k
 rdefect_gnd xgnd.xc4.nx 0 20k
 
-.option method=trap reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
+.option method=trap reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .tran 100p 574n 0 1n
 .control
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd)

@@ -44,7 +44,7 @@ vinjsl injsl 0 dc 0 ac 1
 cinjf xdut.xcsl.f injf 1e-21
 vinjf injf 0 dc 0 ac 1
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .control
 let pm_bl = 360
 let pm_sl = 360

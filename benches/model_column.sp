@@ -38,7 +38,7 @@ rground xdut.xc0.nx 0 {rground}
 etn tnp 0 xdut.vtnr 0 1
 vprobe tnp xdut.tn 0
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .control
 op
 let test1 = 1e6*(i(vprobe) + @n.xdut.xcsl.xth1.nsg13_lv_pmos[ids])

@@ -10,7 +10,7 @@ ibias vdd ib 5u
 xdut a0 a1 a2 a3 wlen op0 op1 din range stb q ib vdd 0 glacol ap2=1
 xload qb q vdrv 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .tran 50p 1280n 0 1n
 .control
 save v(vdd) v(wlen) v(q)
