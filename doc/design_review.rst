@@ -290,3 +290,46 @@ These came from the extracted read core and from block benches run by hand while
        with the outputs and then loads the side its lower gate favours, which helps the decision
        (Design failures, Good cells flagged at ff_hot by the idle test pair)
      - mc_test at every corner on the extracted latch, latch_decisions
+
+Review of the corner landing
+----------------------------
+
+The column with the drawn read core was reviewed from its netlists, its benches, the layout script
+and three short runs of its own (read_fast with a short column added), and its CI was run again on an
+8-core machine with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D14 a supply short lifts the fast-range ladder through the read hold
+     - VR2 sees about 40 kOhm to VSS, so the 3.8 uA that a 200 kOhm supply short pushes through the BL
+       hold lifts it to 0.357 V and the replica takes VG and every clamp leg with it: a P cell read in
+       that column reached 36.4 uA at tt with the short on row 9 and row 5 read. The low-power tap sees
+       20 kOhm and stays near 0.2 V, so only the fast range needs a fix, and one confined to the fast
+       range costs supply_lp nothing. Attempts at missed limits had said the opposite.
+     - breaks peak_current
+     - PEAK_FIX
+     - peak at every corner, with each short on the row that is read and on another row (row 9 read
+       after row 5 in both ranges)
+   * - D15 CI cost depends on the machine and on the bench order
+     - The same commit took 76.0 CPU minutes on one 8-core machine and 176.4 on another, and signoff
+       runs benches in listed order, so column_full started 823 s in and then ran 1319 s alone
+     - breaks the CI time limit
+     - Benches listed with the longest single run first, every column deck's gmin stepping capped at 15
+       iterations a step (itl2), which halves most operating points with the same figures, and every
+       bench's CPU time counted on the machine that runs CI (Deck run times)
+     - .ci/run's printed wall and CPU time, Deck run times
+   * - D16 the latch's read pair stays selected in test
+     - Its gates sit on SN and VSN, which drift slowly after the reference cells turn off, so a test
+       soon after a fast read carried the read pair's offset. A copy of latch_check with SN 10 mV off
+       VSN turned two of the 10 mV Test 2 decisions (schematic, tt)
+     - margin of mc_test, depending on the time since the last read
+     - The read pair has its own select on the complement of RD, and its common source is the middle
+       of the pa-pb reset short, so it starts each decision level with both sides (Design failures,
+       Read pair in the test decision)
+     - latch_decisions (latch_check holds SN 30 mV off VSN against each test's answer), mc_test
