@@ -320,12 +320,16 @@ def draw_clamp():
     for x in (1.2, 8.0, 15.5, 23.0, 44.5, 51.0):
         b.place(pcell("ptap1"), x, Y_R0 - 0.39)
 
-    # idle holds
+    # idle holds, BL's on the VSS rail and the references' on vrd
     x = 0.45
     for net, gate in (("BL", "HRD"), ("BLRP", "WLRB"), ("BLRA", "WLRB")):
         d = b.mos(NMOS, x, Y_C, 1, 0.13)
         ch0.tap(net, *down(d, 0))
-        ch1.tap("vrd", *up(d, 1))
+        if net == "BL":
+            s = d["sd"][1]
+            b.box(M1, s.left, Y_R0, s.right, s.bottom + 0.1)
+        else:
+            ch1.tap("vrd", *up(d, 1))
         g = bar(b, d, "top")
         b.box(M1, mid(d["sd"][0]) - END, g.bottom, g.right, g.top)
         gate_tap(b, ch1, gate, g, mid(d["sd"][0]))
