@@ -21,7 +21,7 @@ rdefect_sup xsup.xc5.nx vdd 200k
 rdefect_gnd xgnd.xc5.nx 0 20k
 
 .option method=gear reltol=1e-3 itl1=1000 itl6=1000 rshunt=1e12 noopiter
-.tran 100p 1635n 0 1n
+.tran 100p 1711n 0 1n
 .control
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd) v(xclean.xc0.xj.imon) v(xclean.xc1.xj.imon) v(xclean.xc2.xj.imon) v(xclean.xc3.xj.imon) v(xclean.xc4.xj.imon) v(xclean.xc5.xj.imon) v(xclean.xc6.xj.imon) v(xclean.xc7.xj.imon) v(xclean.xc8.xj.imon) v(xclean.xc9.xj.imon) v(xclean.xc10.xj.imon) v(xclean.xc11.xj.imon) v(xclean.xc12.xj.imon) v(xclean.xc13.xj.imon) v(xclean.xc14.xj.imon) v(xclean.xc15.xj.imon) v(xsup.xc0.xj.imon) v(xsup.xc1.xj.imon) v(xsup.xc2.xj.imon) v(xsup.xc3.xj.imon) v(xsup.xc4.xj.imon) v(xsup.xc5.xj.imon) v(xsup.xc6.xj.imon) v(xsup.xc7.xj.imon) v(xsup.xc8.xj.imon) v(xsup.xc9.xj.imon) v(xsup.xc10.xj.imon) v(xsup.xc11.xj.imon) v(xsup.xc12.xj.imon) v(xsup.xc13.xj.imon) v(xsup.xc14.xj.imon) v(xsup.xc15.xj.imon) v(xgnd.xc0.xj.imon) v(xgnd.xc1.xj.imon) v(xgnd.xc2.xj.imon) v(xgnd.xc3.xj.imon) v(xgnd.xc4.xj.imon) v(xgnd.xc5.xj.imon) v(xgnd.xc6.xj.imon) v(xgnd.xc7.xj.imon) v(xgnd.xc8.xj.imon) v(xgnd.xc9.xj.imon) v(xgnd.xc10.xj.imon) v(xgnd.xc11.xj.imon) v(xgnd.xc12.xj.imon) v(xgnd.xc13.xj.imon) v(xgnd.xc14.xj.imon) v(xgnd.xc15.xj.imon) v(xclean.xref.xp.xj.imon) v(xclean.xref.xa.xj.imon) v(xsup.xref.xp.xj.imon) v(xsup.xref.xa.xj.imon) v(xgnd.xref.xp.xj.imon) v(xgnd.xref.xa.xj.imon)
 run

@@ -235,7 +235,11 @@ def mc_test():
 
 
 def peak():
-    """Reads and tests in the orders that stress the idle holds, on row 5 where the shorts sit."""
+    """Reads and tests in the orders that stress the idle holds, on row 5 where the shorts sit.
+
+    Row 9, also P, is read in each range with the shorts on an unselected cell, which pushes or pulls
+    its current through the bit line during the read and through the read hold before it.
+    """
     walk = Walk("peak", columns=THREE_COLUMNS)
     walk.grid_lp = True
     clean = {"q_clean": 0, "q_sup": None, "q_gnd": None}
@@ -245,6 +249,7 @@ def peak():
     walk.read(5, 1, clean, "read after power-up")
     walk.idle(1000)
     walk.read(5, 1, clean, "read after 1 us idle")
+    walk.read(9, 1, clean, "row 9 read after a read")
     walk.test(5, 1, flags[1], "test 1 after a read")
     walk.test(5, 1, flags[1], "test 1 after a test 1")
     walk.read(5, 1, clean, "read after a test")
@@ -254,6 +259,7 @@ def peak():
     walk.test(5, 1, flags[1], "test after a write")
     walk.write(2, 0)
     walk.read(5, 0, clean, "read after a write")
+    walk.read(9, 0, clean, "row 9 low-power read after a read")
     walk.read(5, 1, clean, "read after a range change")
     return walk
 

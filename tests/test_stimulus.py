@@ -76,12 +76,14 @@ def test_peak_walk_keeps_its_orders():
     ops = operations(walk)
     labels = {check["rise_ns"]: check["label"] for check in walk.checks}
     sequence = [labels.get(round(rise, 3), kind) for rise, _, kind, _ in ops]
-    assert sequence == ["read after power-up", "read after 1 us idle", "test 1 after a read", "test 1 after a test 1",
-                        "read after a test", "test 2 after a read", "test 2 after a test 2", "write",
-                        "test after a write", "write", "read after a write", "read after a range change"]
-    previous = {"test 1 after a read": "read", "test 1 after a test 1": "test1", "read after a test": "test1",
-                "test 2 after a read": "read", "test 2 after a test 2": "test2", "test after a write": "write",
-                "read after a write": "write", "read after a range change": "read"}
+    assert sequence == ["read after power-up", "read after 1 us idle", "row 9 read after a read", "test 1 after a read",
+                        "test 1 after a test 1", "read after a test", "test 2 after a read", "test 2 after a test 2",
+                        "write", "test after a write", "write", "read after a write",
+                        "row 9 low-power read after a read", "read after a range change"]
+    previous = {"row 9 read after a read": "read", "test 1 after a read": "read", "test 1 after a test 1": "test1",
+                "read after a test": "test1", "test 2 after a read": "read", "test 2 after a test 2": "test2",
+                "test after a write": "write", "read after a write": "write",
+                "row 9 low-power read after a read": "read", "read after a range change": "read"}
     for (_, fall, kind, range_), (rise, _, _, now_range), label in zip(ops, ops[1:], sequence[1:]):
         if label in previous:
             assert kind == previous[label], label
@@ -91,9 +93,12 @@ def test_peak_walk_keeps_its_orders():
             assert rise - fall >= 1000.0
         if label == "read after a range change":
             assert range_ != now_range
-    assert sequence[2:4] == ["test 1 after a read", "test 1 after a test 1"]
-    assert [kind for _, _, kind, _ in ops[2:4]] == ["test1", "test1"]
-    assert [kind for _, _, kind, _ in ops[5:7]] == ["test2", "test2"]
+    assert sequence[3:5] == ["test 1 after a read", "test 1 after a test 1"]
+    assert [kind for _, _, kind, _ in ops[3:5]] == ["test1", "test1"]
+    assert [kind for _, _, kind, _ in ops[6:8]] == ["test2", "test2"]
+    # the rows other than the shorts' are read in both ranges, right after a read of row 5
+    others = [(kind, range_) for (_, _, kind, range_), label in zip(ops, sequence) if label.startswith("row 9")]
+    assert others == [("read", 1), ("read", 0)]
 
 
 def test_peak_walk_expects_each_short_in_its_own_test():
@@ -102,9 +107,11 @@ def test_peak_walk_expects_each_short_in_its_own_test():
                 "test1": {"q_clean": 0, "q_sup": 1}, "test2": {"q_clean": 0, "q_gnd": 1}}
     by_operation = {}
     for check in walk.checks:
-        assert check["row"] == 5
+        # tests stay on the shorts' row; reads of row 9 see the shorts on an unselected cell
+        assert check["row"] == 5 or (check["row"] == 9 and check["kind"].startswith("read"))
         by_operation.setdefault((check["rise_ns"], check["kind"]), {})[check["column"]] = check["expect"]
-    assert len(by_operation) == 10
+    assert len(by_operation) == 12
+    assert sum(check["row"] == 9 for check in walk.checks if check["column"] == "q_clean") == 2
     for (_, kind), columns in by_operation.items():
         assert columns == expected[kind], kind
 
@@ -162,7 +169,7 @@ def test_grid_covers_every_read_strobe(name):
 
 
 def test_grid_is_given_where_the_reads_are():
-    assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 5
+    assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 7
     assert stimulus.mc_read().grid_ns() and not stimulus.mc_test().grid_ns() and not stimulus.write().grid_ns()
     # a low-power strobe window gets breakpoints in peak only
     assert not stimulus.read_bench("read_lp", 0).grid_ns()
