@@ -53,9 +53,9 @@ xswrp VSN wlr pdrain VSS sg13_lv_nmos w=2u l=0.13u
 xswra VSN wlr adrain VSS sg13_lv_nmos w=2u l=0.13u
 
 * idle holds
-* BL waits at VSS, not at vrd: a supply short's junction current returned to vrd lifted the fast
-* tap's 40 kOhm, and VG and every clamp leg with it. The clamp charges BL at CLON while the
-* delayed SN equalizer still ties SN to VSN.
+* BL waits at VSS between reads, because a supply short's junction current returned to vrd lifted
+* the fast-range tap (40 kOhm) and VG with it. The clamp charges BL at CLON while the delayed SN
+* equalizer still ties SN to VSN.
 xhbl BL HRD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhrp BLRP WLRB vrd VSS sg13_lv_nmos w=1u l=0.13u
 xhra BLRA WLRB vrd VSS sg13_lv_nmos w=1u l=0.13u
