@@ -210,3 +210,16 @@ instead step at most 1 ns, and mc_read's limit was lowered from 2 ns: its sample
 reads right at 1 ns, 0.5 ns and 0.25 ns, and wrong at 2 ns (hand runs of the CI deck). peak read every
 cell right at every corner with its breakpoints, and mc_read every cell at ff_hot (`signoff sim`,
 extracted core).
+
+Solver stopped at a test strobe at sf
+-------------------------------------
+
+With BL held at VSS between reads (Attempts at missed limits, attempt 4), mc_test at sf stopped in
+the clean run of sample 2 with "timestep too small" at 85.69 ns, while the extracted latch regenerated
+at the Test 2 strobe (outa rose from 0.07 to 0.70 V over the last three steps). TN and VTNR were within
+0.3 mV of a run of the same deck and draw with the hold on vrd, which finishes, so the column answered
+the same and only the solver gave up. The same clean run finishes with reltol 1e-4 or with trap
+integration (hand runs to 100 ns), and the other four corners ran all ten samples without an error
+(`signoff sim signoff/glacol.toml mc_test --corner C`, extracted read core). This is not fixed yet.
+The mc_test deck needs a remedy at the test strobe, as the reads got their breakpoints, and until then
+mc_test and gnd_short_50k give no value at sf.
