@@ -16,7 +16,7 @@ xload qb q vdrv 0 sg13g2_buf_1
 rdefect_sup xdut.xc0.nx vdd {rsup}
 rdefect_gnd xdut.xc0.nx 0 {rgnd}
 
-.option method=gear reltol=1e-3 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
+.option method=trap reltol=1e-3 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .control
 set wr_singlescale
 set wr_vecnames

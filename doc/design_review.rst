@@ -124,8 +124,8 @@ its runs and from a second reading of the landed netlists.
      - No presets. The latch's reference and the TN termination come from tnref, a buffer of VTN that
        sinks and sources 15 uA within 3.5 mV (tnref_check, hand runs at all five corners)
      - mc_test prints vtn_swing_mv for each run, clean and with each short: at most 15 mV in the clean
-       column over all 50 samples of the CI run, but up to about 80 mV in the short columns, which is
-       the read-hold lift of T8 carried into the test; tnref_check
+       column over all 50 samples of the CI run. The short columns swung up to about 80 mV while the
+       read hold lifted the ladder (T8), and at most 32 mV since it waits at VSS; tnref_check
    * - D10 TN's window stated, never held
      - A bare TN swung 0.33 to 1.1 V inside one Test 1
      - breaks mc_test, function
@@ -232,10 +232,9 @@ without simulation.
      - Found in peak at tt: the read hold returns the short's 3.8 uA to the VRD tap, the whole ladder
        rises by 0.16 V, and the fast-range P reference carries 34.8 uA
      - breaks peak_current
-     - Not fixed after three attempts (Attempts at missed limits). A hold on VSS meets the row but breaks every
-       read. A hold amplifier that sinks 5 uA at the read level would have to draw its bias from the
-       3.7 uA left under supply_lp at tt, and none was tried.
-     - peak, listed in signoff/pending
+     - Fixed by the fourth attempt (D14): BL waits at VSS between reads, so the short's current no
+       longer reaches the VRD tap
+     - peak at every corner (Attempts at missed limits)
 
 Findings of the drawn core
 --------------------------
@@ -313,7 +312,10 @@ and three short runs of its own (read_fast with a short column added), and its C
        20 kOhm and stays near 0.2 V, so only the fast range needs a fix, and one confined to the fast
        range costs supply_lp nothing. Attempts at missed limits had said the opposite.
      - breaks peak_current
-     - PEAK_FIX
+     - BL waits at VSS between reads (the BL hold's source moved from vrd to VSS, drawn as a Metal1
+       strap), so the short's current goes to ground and the taps stay put. It adds no device and no
+       current. The fast-range P read gives up 37 to 39 mV of SN split at ss_cold, because the clamp
+       charges BL from 0 V at CLON (Attempts at missed limits, attempt 4)
      - peak at every corner, with each short on the row that is read and on another row (row 9 read
        after row 5 in both ranges)
    * - D15 CI cost depends on the machine and on the bench order

@@ -265,6 +265,8 @@ at the Test 2 strobe (outa rose from 0.07 to 0.70 V over the last three steps). 
 0.3 mV of a run of the same deck and draw with the hold on vrd, which finishes, so the column answered
 the same and only the solver gave up. The same clean run finishes with reltol 1e-4 or with trap
 integration (hand runs to 100 ns), and the other four corners ran all ten samples without an error
-(`signoff sim signoff/glacol.toml mc_test --corner C`, extracted read core). This is not fixed yet.
-The mc_test deck needs a remedy at the test strobe, as the reads got their breakpoints, and until then
-mc_test and gnd_short_50k give no value at sf.
+(`signoff sim signoff/glacol.toml mc_test --corner C`, extracted read core). The latch's new read
+select alone gave the same stop at sf in sample 5 of a CI run, in the supply-short run at 151.7 ns.
+mc_test now integrates with trap, as column and mc_read do. Then all ten samples at sf finish, with
+no error and a worst margin of 19.7 mV (`signoff sim signoff/glacol.toml mc_test --corner sf`,
+extracted read core). A KLU run with gear also finished, with margins within 0.3 mV of trap's.
