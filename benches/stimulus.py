@@ -37,6 +37,7 @@ class Walk:
         self.checks = []
         self.marks = {}
         self.grid_lp = False
+        self.grid_tests = False
 
     def _set(self, pin, value, at):
         if self.level[pin] != value:
@@ -108,9 +109,13 @@ class Walk:
         return self.t + GAP_NS
 
     def grid_ns(self):
-        """Breakpoint times over each fast read's strobe window, and each low-power one's if grid_lp."""
+        """Breakpoint times over each fast read's strobe window, each low-power one's if grid_lp, and
+        the first 3 ns after each test strobe if grid_tests."""
         kinds = ("read_fast", "read_lp") if self.grid_lp else ("read_fast",)
         times = set()
+        if self.grid_tests:
+            for strobe in {check["strobe_ns"] for check in self.checks if check["strobe_ns"] is not None}:
+                times.update(round(strobe + step * GRID_NS, 3) for step in range(16))
         for rise, kind in {(check["rise_ns"], check["kind"]) for check in self.checks if check["kind"] in kinds}:
             start, stop = STROBE_NS_AFTER[kind]
             steps = round((stop - start) / GRID_NS)
@@ -222,6 +227,9 @@ def mc_test():
     (Test 1 on row 0); the marks give the deck those stop times.
     """
     walk = Walk("mc_test", columns=SHORT_RUNS)
+    # The latch regenerates right after STB, and at reltol 1e-3 the solver once collapsed its step
+    # there (timestep too small) in one sample of fifty, in a different one for each method tried.
+    walk.grid_tests = True
     walk.idle(20)
     order = ((2, 0), (1, 0), (2, 1), (1, 1))
     for index, (which, row) in enumerate(order):

@@ -157,20 +157,34 @@ def test_grid_covers_every_read_strobe(name):
     grid = walk.grid_ns()
     kinds = ("read_fast", "read_lp") if name == "peak" else ("read_fast",)
     reads = {(check["rise_ns"], check["kind"]) for check in walk.checks if check["kind"] in kinds}
-    assert ("v_grid" in walk.spice()) == bool(reads)
+    assert ("v_grid" in walk.spice()) == bool(reads or walk.grid_tests)
     for rise, kind in reads:
         start, stop = stimulus.STROBE_NS_AFTER[kind]
         inside = [t for t in grid if rise + start - 1e-9 <= t <= rise + stop + 1e-9]
         assert inside[0] == pytest.approx(rise + start) and inside[-1] == pytest.approx(rise + stop)
         assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
-    # nothing inside a test's window
-    tests = [(check["rise_ns"], check["sample_ns"]) for check in walk.checks if check["kind"].startswith("test")]
-    assert not any(rise < t < sample for t in grid for rise, sample in tests)
+    # inside a test's window, only the 3 ns after its strobe and only where asked
+    tests = [check for check in walk.checks if check["kind"].startswith("test")]
+    for check in tests:
+        inside = [t for t in grid if check["rise_ns"] < t < check["sample_ns"]]
+        if walk.grid_tests:
+            assert inside[0] == pytest.approx(check["strobe_ns"])
+            assert inside[-1] == pytest.approx(check["strobe_ns"] + 3.0)
+            assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
+        else:
+            assert not inside
 
 
 def test_grid_is_given_where_the_reads_are():
     assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 7
-    assert stimulus.mc_read().grid_ns() and not stimulus.mc_test().grid_ns() and not stimulus.write().grid_ns()
+    assert stimulus.mc_read().grid_ns() and not stimulus.write().grid_ns()
+    # tests get breakpoints after their strobe in mc_test only, none before it
+    mc_test = stimulus.mc_test()
+    strobes = [check["strobe_ns"] for check in mc_test.checks]
+    assert mc_test.grid_ns() and min(mc_test.grid_ns()) == pytest.approx(min(strobes))
+    column = stimulus.column()
+    assert not [t for t in column.grid_ns() for check in column.checks
+                if check["strobe_ns"] is not None and check["rise_ns"] < t < check["sample_ns"]]
     # a low-power strobe window gets breakpoints in peak only
     assert not stimulus.read_bench("read_lp", 0).grid_ns()
     peak = stimulus.peak()
