@@ -172,6 +172,7 @@ def column_full():
 def column():
     """Short walk: one row written, two rows read in both ranges, both tests."""
     walk = Walk("column", columns=THREE_COLUMNS)
+    walk.grid_lp = True
     walk.idle(100)
     walk.write(3, 1)
     for range_ in (1, 0):
@@ -212,6 +213,7 @@ def supply():
 def mc_read():
     """P and AP cells read in both ranges; row 2 holds AP."""
     walk = Walk("mc_read")
+    walk.grid_lp = True
     walk.idle(20)
     for range_ in (1, 0):
         walk.read(2, range_, 1)
