@@ -5,21 +5,35 @@ Each deck's simulated time is set by its walk and its step limit (TMAX) by its m
 that judge a read run at reltol 1e-4 and step at most 1 ns; mc_test, peak, supply and write run at
 1e-3, which cut an mc_test sample from 67 to 40 s with the same margins but moved read access times
 by up to 20 % and flipped some reads. Every column deck skips the plain operating-point iteration
-(noopiter). column, column_full and mc_read integrate with trap, the others with gear.
+(noopiter) and caps gmin stepping at 15 iterations a step (itl2). column, column_full, mc_read and
+mc_test integrate with trap, the others with gear.
 
 The sense latch's strobe comes from inside the column, so no source gives the solver a breakpoint
 there, and a step of 1 to 2 ns across it once left the latch on either side (Design failures, Reads
 decided between two time points). Every walk with a fast read therefore carries breakpoints 0.2 ns
 apart over each fast strobe window, and peak, at reltol 1e-3, over the low-power ones too. Giving the
 20 ns low-power windows breakpoints in every deck cost about 10 CPU minutes in the CI run on 8e2961c,
-so the decks at 1e-4 rely on their 1 ns step limit there instead.
+so the decks at 1e-4 rely on their 1 ns step limit there instead. mc_test also gets breakpoints over
+the 3 ns after each test strobe, where its latch regenerates (Design failures, Solver stopped at a test
+strobe at sf).
 
 mc_test and conveyor_loop change the defect resistor and the pin sources with `alter` between runs.
 `alterparam` with `reset` expanded the whole deck again each time: the figures are the same, and the
 decks took 18 % and 30 % less time (hand runs at tt). The pins are driven by kit inverters instead of
 buffers, which takes 20 of the roughly 560 transistors out of a one-column deck. The transistor model
-takes about 70 % of the time (perf on an mc_read sample), and each operating point about 700 to 1150
-iterations of gmin stepping.
+takes about 70 % of the time (perf on an mc_read sample). Each operating point took about 700 to 1150
+iterations of gmin stepping, because a step that needs more than the default 50 iterations is thrown
+away and retried with a smaller gmin change. With itl2=15 nine operating points taken from the CI run
+on aff5e7e (mc_test, mc_read, column and peak over the five corners) needed 237 to 671 iterations
+against 697 to 1226, with every node within 1 uV except the SR latch's Q, which may power up either way
+and is set by the walk's first operation. An mc_test sample at tt went from 26.9 to 21.6 s and
+conveyor_loop at ss_cold from 42.4 to 27.0 s with the same figures (hand runs of the CI decks). Other
+values were erratic: itl2=6 needed 8298 iterations.
+
+signoff starts the benches in the order of the locked rows that name them, not in the order
+signoff/glacol.toml lists them (the start times of the run folders were the same in CI runs before
+and after the list was put longest run first). column_full, the longest single run, therefore starts
+about 600 s in and ends the run alone, which is listed in signoff/pending (bench_order).
 
 Tried and not kept, all as `signoff sim` or hand runs:
 
@@ -30,11 +44,27 @@ Tried and not kept, all as `signoff sim` or hand runs:
   the nodes (only a full set from an earlier run helped);
 - TMAX 5 ns for read_lp (its access times moved by up to 5 ns at 0.9 V) and 10 ns for powerup (the
   solver gave up at ss_cold in the CI run on 8e2961c);
-- reltol 1e-4 for peak, which made its reads right but took 224 against 126 s at tt.
+- reltol 1e-4 for peak, which made its reads right but took 224 against 126 s at tt;
+- reltol 1e-3 for column and column_full with breakpoints over the low-power strobes: column took 109
+  against 141 s at tt but missed Test 1 of row 3 in the supply-short column at ss_cold, where the short
+  sits on row 4, so on an unselected cell;
+- reltol 1e-3 for mc_read with the same breakpoints: no wrong read at ss_cold, ff_hot and sf, but no
+  faster under load (35 s a sample), and the worst SN split at ss_cold moved from 105 to 94 mV;
+- KLU in place of the default sparse solver: 9 % less for read_fast and 14 % less for peak at tt, but
+  more for mc_read and read_lp, and column stopped with "timestep too small" at ss_cold;
+- TMAX 20 ns with 1 ns breakpoints over every operation, so that idle time is stepped coarsely: peak
+  took 164 against 140 s at tt, because each breakpoint restarts the integration at first order with a
+  short step;
+- bypass, gminfactor 3 to 100, gmin 1e-10 and 1e-9, and plain Newton first (itl1 100): no saving, or
+  thousands more iterations;
+- fewer parallel runs: eight copies of an mc_read sample at once took 22.5 s each against 25.4 s with
+  four and 26.1 s alone, so signoff's -j would not cut the CPU time.
 
-The figures below are the run times of the CI run on a clean clone of revision 8e301db, on 8 cores
-with every core busy: the time from each run's deck to its log in its run folder, which is close to
-its CPU time, as ngspice runs one thread.
+The figures below are the run times of the CI run on a clean clone of revision 3cf0ff7, on this
+machine's 8 cores with every core busy: the time from each run's deck to its log in its run folder,
+which is close to its CPU time, as ngspice runs one thread. The model's is the bench's own cpu_s.
+Per-run times differ by up to 30 % between CI runs of the same decks here (peak 213 and 280 s at tt),
+and this machine takes about 1.7 times as long a run as the one of the CI run on 8e301db.
 
 .. list-table::
    :header-rows: 1
@@ -49,76 +79,86 @@ its CPU time, as ngspice runs one thread.
      - 0.30 + 0.16 + 2 x 0.09 us
      - 2 ns
      - 1e-3
-     - 22 s
-     - 50 runs, 1055 s
+     - 44 s
+     - 50 runs, 1953 s
+   * - peak (three columns)
+     - 1.71 us
+     - 1 ns
+     - 1e-3
+     - 282 s
+     - 5 runs, 1400 s
    * - mc_read
      - 0.20 us
      - 1 ns
      - 1e-4
-     - 15 s
-     - 50 runs, 739 s
+     - 31 s
+     - 50 runs, 1391 s
    * - column_full (three columns)
      - 3.44 us
      - 1 ns
      - 1e-4
-     - 692 s
-     - 1 run, 692 s
-   * - peak (three columns)
-     - 1.64 us
-     - 1 ns
-     - 1e-3
-     - 120 s
-     - 5 runs, 598 s
+     - 1087 s
+     - 1 run, 1087 s
    * - column (three columns)
      - 0.57 us
      - 1 ns
      - 1e-4
-     - 104 s
-     - 5 runs, 541 s
+     - 190 s
+     - 5 runs, 873 s
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
-     - 22 s
-     - 10 runs, 209 s
-   * - conveyor_loop
-     - .ac, four operating points
-     - none
-     - 1e-4
-     - 33 s
-     - 5 runs, 158 s
+     - 52 s
+     - 10 runs, 441 s
    * - powerup
      - 2.43 us
      - 1 ns
      - 1e-4
-     - 29 s
-     - 5 runs, 146 s
+     - 49 s
+     - 5 runs, 271 s
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
-     - 23 s
-     - 5 runs, 114 s
+     - 48 s
+     - 5 runs, 249 s
+   * - conveyor_loop
+     - .ac, four operating points
+     - none
+     - 1e-4
+     - 38 s
+     - 5 runs, 179 s
+   * - model (seven block decks)
+     - .op, .dc and .noise
+     - none
+     - 1e-4
+     - 26 to 32 s
+     - 5 runs, 142 s
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
-     - 7 s
-     - 5 runs, 34 s
+     - 10 s
+     - 5 runs, 63 s
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
-     - 11 s
-     - 1 run, 11 s
+     - 21 s
+     - 1 run, 21 s
    * - clamp_loop
      - .ac, two ranges
      - none
      - 1e-4
-     - 2 s
-     - 5 runs, 10 s
+     - 3 s
+     - 5 runs, 16 s
 
-The glacol benches add up to 71.8 minutes in that run. The whole CI took 1096 s of wall time and
-76.0 CPU minutes, as .ci/run printed them, against 103.0 in the run on b800603 before these changes.
-column_full is the longest single run (11.5 minutes); on a machine with two cores the benches alone
-would take about 36 minutes.
+The glacol decks add up to about 134 minutes in that run. The whole CI took 1847 s of wall time and
+137.7 CPU minutes, as .ci/run printed them, against 100.3 minutes for revision aff5e7e on this machine
+(run by hand on a clean clone while other runs shared the cores). The budget of 100 CPU minutes is
+missed, which signoff/pending lists (ci_budget). The breakpoints after mc_test's test strobes took an
+mc_test sample from 24 to 39 s, and the walk of peak grew by its row 9 reads, but neither can go
+without a solver stop or a missed case. mc_read and column got breakpoints over their low-power
+strobes in the next revision, which adds to both. column_full is the longest single run (18 minutes);
+on a machine with two cores the whole CI would take about 70 minutes.

@@ -320,11 +320,14 @@ and three short runs of its own (read_fast with a short column added), and its C
        after row 5 in both ranges)
    * - D15 CI cost depends on the machine and on the bench order
      - The same commit took 76.0 CPU minutes on one 8-core machine and 176.4 on another, and signoff
-       runs benches in listed order, so column_full started 823 s in and then ran 1319 s alone
+       starts the benches in the order of the locked rows that name them, so column_full started 823 s
+       in and then ran 1319 s alone
      - breaks the CI time limit
-     - Benches listed with the longest single run first, every column deck's gmin stepping capped at 15
-       iterations a step (itl2), which halves most operating points with the same figures, and every
-       bench's CPU time counted on the machine that runs CI (Deck run times)
+     - Every column deck caps gmin stepping at 15 iterations a step (itl2), which halves most operating
+       points with the same figures, and every bench's CPU time is counted on the machine that runs CI
+       (Deck run times). Not fixed: signoff starts benches in the order of the locked rows, whatever
+       order glacol.toml lists them in, and this machine needed 137.7 CPU minutes in the CI run on 3cf0ff7 (signoff/pending,
+       bench_order and ci_budget)
      - .ci/run's printed wall and CPU time, Deck run times
    * - D16 the latch's read pair stays selected in test
      - Its gates sit on SN and VSN, which drift slowly after the reference cells turn off, so a test

@@ -270,3 +270,14 @@ select alone gave the same stop at sf in sample 5 of a CI run, in the supply-sho
 mc_test now integrates with trap, as column and mc_read do. Then all ten samples at sf finish, with
 no error and a worst margin of 19.7 mV (`signoff sim signoff/glacol.toml mc_test --corner sf`,
 extracted read core). A KLU run with gear also finished, with margins within 0.3 mV of trap's.
+
+Solver stopped in low-power reads at ss_cold
+--------------------------------------------
+
+In the CI runs on revisions after the BL hold moved to VSS, column at ss_cold and mc_read at ss_cold
+(sample 4) stopped with "timestep too small" about 27 ns after a low-power read's WLEN, where the latch
+regenerates. The stops repeat exactly when a run folder's deck is run again with the sign-off
+command's own ngspice set-up. Without the gmin-stepping cap (itl2) mc_read finished and column did
+not. Both decks now carry breakpoints over the low-power strobe windows as peak does, and both stopped
+runs then finished (hand runs of the CI decks with the sign-off set-up). The full CI run of that
+revision is named in the README where it finished.

@@ -50,58 +50,74 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision 8e301db
+Every figure below comes from the sign-off run that CI made on a clean clone of revision 3cf0ff7
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
-margin to the limit. glacol.toml ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and
-readcore.toml SIGNOFF PASS; the run took 1096 s and 76.0 CPU minutes on 8 cores (Deck run times,
-[doc/cpu_time.rst](doc/cpu_time.rst)).
+margin to the limit. In that run two decks stopped in the solver at ss_cold ("timestep too small" as
+the latch regenerated in a low-power read), so mc_read and function gave no value there, and
+glacol.toml ended SIGNOFF FAIL. The next revision gives those two decks breakpoints over the
+low-power strobe windows (Design failures, Solver stopped at a test strobe at sf), and the figures of
+mc_read and function below are from its CI run where it is named. readcore.toml ended SIGNOFF PASS.
+The run took 1847 s and 137.7 CPU minutes on 8 cores, over the 100-minute budget (Deck run times,
+[doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget).
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
-| access_fast | 10 ns | 6.97 ns | ss_cold | 3.03 ns | met |
-| access_lp | 40 ns | 28.37 ns | ss_cold | 11.63 ns | met |
-| supply_lp | 30 uA at tt | 26.48 uA | tt | 3.52 uA | met |
-| peak_current | 30 uA | 36.03 uA | ss_cold | -6.03 uA | missed, pending |
-| write_p2ap | 20 ns | 6.24 ns | ss_cold | 13.76 ns | met |
-| mc_read | 0 errors | 0 | every corner | worst SN split 142 mV (ss_cold) | met |
-| mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV (sf) | met |
+| access_fast | 10 ns | 7.02 ns | ss_cold | 2.98 ns | met |
+| access_lp | 40 ns | 28.48 ns | ss_cold | 11.52 ns | met |
+| supply_lp | 30 uA at tt | 26.51 uA | tt | 3.49 uA | met |
+| peak_current | 30 uA | 24.02 uA | fs | 5.98 uA | met |
+| write_p2ap | 20 ns | 6.26 ns | ss_cold | 13.74 ns | met |
+| mc_read | 0 errors | MC_READ_FIG | | | MC_READ_STATUS |
+| mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
-| function | 0 wrong bits | 0 | every corner | | met |
+| function | 0 wrong bits | FUNCTION_FIG | | | FUNCTION_STATUS |
 | pm_clamp_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
 | pm_clamp_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
 | pm_conveyor_sl | 60 deg | 78.1 deg | ss_cold | 18.1 deg | met |
 | startup | 0 wrong results | 0 | every corner | | met |
+| model_agreement | 15 % | 0.94 % (model against the column on transistors) | sf | 14.06 % | met |
 | peak_reads (own row) | 0 wrong answers | 0 | every corner | | met |
-| supply_fast (reported) | none | 62.3 uA | tt | | reported |
+| supply_fast (reported) | none | 62.4 uA | tt | | reported |
 | gnd_short_50k (stretch) | 0 misses | 0 | every corner | | met |
-| read_0v9 (stretch) | 40 ns | 28.75 ns | ss_cold | 11.25 ns | met |
-| model_agreement, seq_bench, seq_reset, seq_route, four seq slack rows | | no figure | | | not built, pending |
+| read_0v9 (stretch) | 40 ns | 28.92 ns | ss_cold | 11.08 ns | met |
+| seq_bench, seq_reset, seq_route, four seq slack rows | | no figure | | | not built, pending |
 
 The drawn read core (signoff/readcore.toml, corners tt, ss_cold and ff_hot): DRC clean and LVS
-matched for clamp (2390.6 um2, 181.0 fF of extracted wiring), refmirror (313.7 um2, 32.3 fF) and latch
-(285.8 um2, 75.5 fF).
+matched for clamp (2390.6 um2), refmirror (313.7 um2) and latch (325.4 um2, 84.2 fF of extracted
+wiring after its read pair got its own select).
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
-| core_access_fast | 10 ns | 5.95 ns | ss_cold | 4.05 ns | met |
+| core_access_fast | 10 ns | 6.01 ns | ss_cold | 3.99 ns | met |
 | core_pm_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
 | core_pm_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | latch_decisions (own row) | 0 errors | 0 | every corner | | met |
 
-Both planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl, and
+All three planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl,
+conv_sl_sink_widened (the SL sink drawn wider than its copy) by model_agreement, and
 latch_test_pair_swapped (a layout slip) by LVS of the latch. The block benches at the crossings that
 no corner covers are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, schematic).
 
-peak_current is missed in one place only: a 200 kOhm supply short lifts the reference ladder through
-the read hold, and the fast-range P reference of that column then carries about 36 uA in reads. Every
-read and test of a clean column and every test of a short column stays under 25 uA. The cause and the
-attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the design
-review ([doc/design_review.rst](doc/design_review.rst)). The model, the sequencer with its flow and
+peak_current is met since the BL hold waits at VSS between reads: a supply short used to return its
+current to the fast-range ladder tap through the hold and lift every clamp leg to about 36 uA. The
+attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the findings in
+the design review ([doc/design_review.rst](doc/design_review.rst)). The sequencer with its flow and
 the datasheet are not built yet, and every part that is missing stands in signoff/pending.
+
+## Model
+
+The Python model (model/, numpy and scipy) gives the read margin and read-error probability in each
+range, the Test 1 and Test 2 output against the resistance of a short, and the probability that a
+short or a good cell is flagged. The command bench `model` fits it at each corner from block decks
+(benches/model_*.sp) and holds its Test 1 output at a 200 kOhm supply short against the column on
+transistors (row model_agreement). Its equations, parameters and figures are in
+[doc/model.rst](doc/model.rst). `make sweep` runs it from 1 kOhm to 10 MOhm at tt and at the worst
+corner (ss_cold) with column points on transistors, and writes
+[doc/detection_sweep.csv](doc/detection_sweep.csv) and [doc/detection_sweep.png](doc/detection_sweep.png).
 
 The junction model's own deck (benches/mtj_check.sp) runs in the unit tests: at 70 uA the state is
 half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
@@ -124,15 +140,18 @@ Tests, the unit tests and `signoff run` on each configuration in signoff/, then 
 CI runs `bash .ci/run`, which checks for the tools, calls `make test` and prints its wall time and
 CPU minutes. `make layout` writes the read core's GDS under build/layout (never committed, and made
 by `make test` before the sign-off), `make plots` redraws the layout pictures in doc/, and
-`make crossings` runs the block benches at the crossings outside CI.
+`make crossings` runs the block benches at the crossings outside CI. `make setup` installs the
+Python packages (pytest, numpy, scipy, matplotlib) with pip, and `make sweep` redraws the detection
+sweep (outside CI, output committed).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | analog/ | one block a file, and the top `glacol` |
-| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/) and measure.py |
+| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/), measure.py and the model's block decks |
+| model/ | the Python model, its command bench and the detection sweep |
 | layout/ | readcore.py, which draws clamp, refmirror and latch from the kit's PCells, and plot.py |
 | signoff/ | glacol.toml, readcore.toml, the copies of the locked limits (the column and the read core), and pending |
 | tests/ | unit tests, tests/cases for inputs written here, tests/faults for the planted bugs |
-| doc/ | the design review table, design failure notes, attempts at missed limits, deck run times, the crossings and the layout pictures |
+| doc/ | the design review table, design failure notes, attempts at missed limits, deck run times, the crossings, the model, the detection sweep and the layout pictures |
