@@ -70,7 +70,7 @@ The run took 1847 s and 137.7 CPU minutes on 8 cores, over the 100-minute budget
 | supply_lp | 30 uA at tt | 26.51 uA | tt | 3.49 uA | met |
 | peak_current | 30 uA | 24.02 uA | fs | 5.98 uA | met |
 | write_p2ap | 20 ns | 6.26 ns | ss_cold | 13.74 ns | met |
-| mc_read | 0 errors | MC_READ_FIG | | | MC_READ_STATUS |
+| mc_read | 0 errors | 0 (CI run on d7c5a52) | every corner | worst SN split 105 mV (ss_cold) | met |
 | mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
 | function | 0 wrong bits | FUNCTION_FIG | | | FUNCTION_STATUS |
