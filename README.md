@@ -73,7 +73,7 @@ The run took 1847 s and 137.7 CPU minutes on 8 cores, over the 100-minute budget
 | mc_read | 0 errors | 0 (CI run on d7c5a52) | every corner | worst SN split 105 mV (ss_cold) | met |
 | mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV | met |
 | function_typ | 0 wrong bits | 0 | tt | | met |
-| function | 0 wrong bits | FUNCTION_FIG | | | FUNCTION_STATUS |
+| function | 0 wrong bits | 0 (CI run on d7c5a52) | every corner | | met |
 | pm_clamp_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
 | pm_clamp_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
