@@ -133,8 +133,8 @@ class Walk:
         if grid := self.grid_ns():
             # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
             # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.
-            # A low-power window is 20 ns long, so only decks at reltol 1e-3 get it; at 1e-4 a 1 ns step
-            # limit has been enough there.
+            # A low-power window is 20 ns long and costly, so only peak, column and mc_read get it; in
+            # the latter two the solver collapsed its step there at ss_cold without it.
             text = " ".join(f"{t:.3f}n {index % 2}" for index, t in enumerate(grid, start=1))
             lines.append(f"v_grid grid 0 pwl(0 0 {text})")
         return "\n".join(lines) + "\n"

@@ -11,9 +11,10 @@ mc_test integrate with trap, the others with gear.
 The sense latch's strobe comes from inside the column, so no source gives the solver a breakpoint
 there, and a step of 1 to 2 ns across it once left the latch on either side (Design failures, Reads
 decided between two time points). Every walk with a fast read therefore carries breakpoints 0.2 ns
-apart over each fast strobe window, and peak, at reltol 1e-3, over the low-power ones too. Giving the
-20 ns low-power windows breakpoints in every deck cost about 10 CPU minutes in the CI run on 8e2961c,
-so the decks at 1e-4 rely on their 1 ns step limit there instead. mc_test also gets breakpoints over
+apart over each fast strobe window, and peak, column and mc_read over the low-power ones too (column
+and mc_read stopped with "timestep too small" there at ss_cold without them). Giving the 20 ns
+low-power windows breakpoints in every deck cost about 10 CPU minutes in the CI run on 8e2961c, so the
+other decks at 1e-4 rely on their 1 ns step limit there instead. mc_test also gets breakpoints over
 the 3 ns after each test strobe, where its latch regenerates (Design failures, Solver stopped at a test
 strobe at sf).
 
