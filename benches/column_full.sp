@@ -2,7 +2,7 @@
 .include analog/cell.sp
 .include analog/refcells.sp
 .include analog/glacol.sp
-.include benches/drive.inc
+.include benches/drive_seq.inc
 .include benches/stim/column_full.inc
 
 vdd vdd 0 {vdd}
@@ -21,8 +21,12 @@ rdefect_sup xsup.xc9.nx vdd 200k
 rdefect_gnd xgnd.xc9.nx 0 20k
 
 .option method=trap reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
-.tran 100p 3436n 0 1n
+.tran 100p 3913n 0 1n
 .control
+* The sequencer is compiled here, so the run always has the RTL of the tree it runs in. XSPICE
+* devices would lower trtol to 1 for the whole circuit, so xtrtol keeps the default of 7.
+shell iverilog -g2012 -o seq.vvp $ROOT/benches/seq_cosim.sv $ROOT/rtl/glacol_seq.sv
+set xtrtol=7
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd)
 run
 set wr_singlescale

@@ -138,7 +138,62 @@ def judge(walk, folder, access=False, margin=False):
                 sign = (-1 if flags_low else 1) * (1 if check["expect"] else -1)
             if column.get("figure", "errors") == "errors":
                 margins.append(sign * split * 1e3)
+    if "sequencer" in walk:
+        wrong, late, found = self_test(walk, folder)
+        for column, count in wrong.items():
+            figures[walk["columns"][column].get("figure", "errors")] += count
+        figures["errors"] = figures.get("errors", 0) + late
+        problems += found
     return figures, times, (min(margins) if margins else None), problems
+
+
+def self_test(walk, folder):
+    """Wrong fail-map bits for each column from the sequencer's own report, with the problems found.
+
+    The bench wrapper writes the report once every sequencer has set done: the row window, one
+    32-bit map in hex for each column, the clocks in which the lockstep sequencers' pins differed and
+    the time of done.
+    """
+    plan = walk["sequencer"]
+    path = pathlib.Path(folder) / plan["file"]
+    if not path.is_file():
+        raise MeasureError(f"{path}: no sequencer report, so no sequencer set done within the run")
+    report = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] in report or len(fields) < 2:
+            raise MeasureError(f"{path}:{number}: repeated or short line: {line!r}")
+        report[fields[0]] = fields[1:]
+    try:
+        rows = [int(value) for value in report["rows"]]
+        differ = int(report["pins_differ"][0])
+        done_ns = float(report["done_ns"][0])
+    except (KeyError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: no readable rows, pins_differ or done_ns ({error})") from None
+    if rows != [plan["first_row"], plan["rows"]]:
+        raise MeasureError(f"{path}: sequencer walked rows {rows}, the walk expects "
+                           f"{[plan['first_row'], plan['rows']]}")
+    if differ:
+        raise MeasureError(f"{path}: the lockstep sequencers' pins differed in {differ} clocks")
+    wrong, problems = {}, []
+    for column, expected in plan["expect"].items():
+        fields = report.get(expected["label"])
+        if fields is None or len(fields) != 1:
+            raise MeasureError(f"{path}: no fail map for {expected['label']}")
+        text = fields[0]
+        if len(text) != 8 or any(char not in "0123456789abcdefABCDEF" for char in text):
+            raise MeasureError(f"{path}: fail map of {expected['label']} is not 32 known bits: {text}")
+        got, want = int(text, 16), int(expected["map"], 16)
+        wrong[column] = bin(got ^ want).count("1")
+        if wrong[column]:
+            problems.append(f"sequencer fail map ({column}): {got:08x}, expected {want:08x}")
+    # a walk of another length is a wrong answer too, counted once
+    late = abs(done_ns - plan["done_ns"]) > 1.0
+    if late:
+        problems.append(f"sequencer done at {done_ns:.1f} ns, the walk expects {plan['done_ns']:.1f} ns")
+    return wrong, int(late), problems
 
 
 # A read or test window runs from WLEN's rise to 2 ns after its fall starts. At ss_cold the word

@@ -20,6 +20,17 @@ GRID_NS = 0.2      # solver breakpoints around each read's strobe (low-power one
 STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5-6.6 and 18-29 ns seen
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
+
+# self-test sequencer (rtl/glacol_seq.sv), clocked at 10 ns by the bench wrapper benches/seq_cosim.sv
+CLOCK_NS = 10.0
+RESET_NS = (2.0, 40.0)       # rst high, three clock edges
+START_NS = 20.0              # start pulse, long enough for the first clock edge 5 ns after it rises
+
+
+def sequencer_clocks(rows):
+    """Clocks from the edge that takes start to the one that sets done: three to the first WLEN, seven
+    a test, three more for the OP change between the tests and one to return to read mode."""
+    return 14 * rows + 4
 OPCODE = {"read": 0, "write": 1, "test1": 2, "test2": 3}
 
 
@@ -38,6 +49,7 @@ class Walk:
         self.marks = {}
         self.grid_lp = False
         self.grid_tests = False
+        self.self_test = None
 
     def _set(self, pin, value, at):
         if self.level[pin] != value:
@@ -90,6 +102,30 @@ class Walk:
         self._set("stb", 0, fall)
         self._check(f"test{which}", row, rise, fall, expect, label, strobe=rise + STROBE_NS)
 
+    def sequencer(self, first_row, rows, flagged):
+        """Hand the pins to the sequencer for Test 1 and Test 2 over rows first_row on.
+
+        The pins carry the OR of the walk and the sequencer, so the walk parks them at 0 (read, row 0)
+        first. flagged names, for each column, the tests its short must flag (1, 2 or none).
+        """
+        if self.self_test is not None:
+            raise ValueError(f"{self.name}: one sequencer walk a run")
+        for pin in ("a0", "a1", "a2", "a3", "op0", "op1", "stb", "wlen"):
+            self._set(pin, 0, self.t)
+        start = self.t
+        first_edge = start + CLOCK_NS / 2
+        done = first_edge + sequencer_clocks(rows) * CLOCK_NS
+        window = sum(1 << row for row in range(first_row, first_row + rows))
+        expect = {}
+        for column in self.columns:
+            tests = flagged.get(column, ())
+            expect[column] = (window if 1 in tests else 0) | (window << 16 if 2 in tests else 0)
+        self.self_test = {"file": "sequencer.txt", "first_row": first_row, "rows": rows,
+                          "start_ns": round(start, 3), "done_ns": round(done, 3),
+                          "expect": {column: {"label": column.removeprefix("q_"), "map": f"{value:08x}"}
+                                     for column, value in expect.items()}}
+        self.t = done + CLOCK_NS
+
     def _check(self, kind, row, rise, fall, expect, label, strobe=None):
         if not isinstance(expect, dict):
             expect = dict.fromkeys(self.columns, expect)
@@ -130,6 +166,13 @@ class Walk:
             # each source carries its pin's complement, because the kit inverters of drive.inc invert it
             text = " ".join(f"{t:.3f}n {'0' if v else '{vdd}'}" for t, v in points)
             lines.append(f"v_{pin} {pin}_src 0 pwl({text})")
+        if self.self_test is not None:
+            high, low = RESET_NS
+            start = self.self_test["start_ns"]
+            lines.append(f"v_rst rst_src 0 pwl(0 0 {high:.3f}n 0 {high + EDGE_NS:.3f}n {{vdd}} "
+                         f"{low:.3f}n {{vdd}} {low + EDGE_NS:.3f}n 0)")
+            lines.append(f"v_start start_src 0 pwl(0 0 {start:.3f}n 0 {start + EDGE_NS:.3f}n {{vdd}} "
+                         f"{start + START_NS:.3f}n {{vdd}} {start + START_NS + EDGE_NS:.3f}n 0)")
         if grid := self.grid_ns():
             # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
             # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.
@@ -141,8 +184,11 @@ class Walk:
 
     def expectations(self):
         columns = {name: dict(zip(("file", "q", "prefix", "figure"), where)) for name, where in self.columns.items()}
-        return {"generated": f"benches/stimulus.py ({self.name})", "columns": columns,
+        walk = {"generated": f"benches/stimulus.py ({self.name})", "columns": columns,
                 "end_ns": round(self.end_ns(), 3), "marks": self.marks, "checks": self.checks}
+        if self.self_test is not None:
+            walk["sequencer"] = self.self_test
+        return walk
 
 
 THREE_COLUMNS = {"q_clean": ("wave.txt", "q_clean", "xclean"), "q_sup": ("wave.txt", "q_sup", "xsup"),
@@ -154,7 +200,8 @@ PATTERN = [1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1]   # AP = 1, written f
 
 
 def column_full():
-    """Sixteen rows in three columns: clean, a supply short and a ground short."""
+    """Sixteen rows in three columns (clean, a supply short and a ground short), then the sequencer's
+    self-test of every row."""
     walk = Walk("column_full", columns=THREE_COLUMNS)
     walk.idle(100)
     for row, bit in enumerate(PATTERN):
@@ -163,14 +210,13 @@ def column_full():
     for range_ in (1, 0):
         for row, bit in enumerate(PATTERN):
             walk.read(row, range_, {"q_clean": bit, "q_sup": None, "q_gnd": None})
-    for which, flagged in ((1, "q_sup"), (2, "q_gnd")):
-        for row in range(16):
-            walk.test(row, which, {column: int(column == flagged) for column in walk.columns})
+    walk.sequencer(0, 16, {"q_sup": (1,), "q_gnd": (2,)})
     return walk
 
 
 def column():
-    """Short walk: one row written, two rows read in both ranges, both tests."""
+    """Short walk: one row written, two rows read in both ranges, then the sequencer's self-test of
+    those two rows."""
     walk = Walk("column", columns=THREE_COLUMNS)
     walk.grid_lp = True
     walk.idle(100)
@@ -178,9 +224,7 @@ def column():
     for range_ in (1, 0):
         walk.read(3, range_, {"q_clean": 1, "q_sup": None, "q_gnd": None})
         walk.read(4, range_, {"q_clean": 0, "q_sup": None, "q_gnd": None})
-    for which, flagged in ((1, "q_sup"), (2, "q_gnd")):
-        for row in (3, 4):
-            walk.test(row, which, {column: int(column == flagged) for column in walk.columns})
+    walk.sequencer(3, 2, {"q_sup": (1,), "q_gnd": (2,)})
     return walk
 
 

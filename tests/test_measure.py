@@ -260,3 +260,64 @@ def test_peak_deck_writes_every_monitor():
     for file, names in measure.monitors(walk).items():
         assert file == "wave.txt"
         assert all(f"v({name})" in written.split() for name in names)
+
+
+# fail maps reported by the sequencer wrapper
+
+def self_test_walk(done_ns=3896.0, maps=("00000000", "0000ffff", "ffff0000")):
+    columns = {name: {"file": "wave.txt", "q": name, "prefix": "x" + name[2:]} for name in ("q_clean", "q_sup", "q_gnd")}
+    expect = {name: {"label": name[2:], "map": value} for name, value in zip(columns, maps)}
+    return {"columns": columns, "checks": [],
+            "sequencer": {"file": "sequencer.txt", "first_row": 0, "rows": 16, "start_ns": 1610.0,
+                          "done_ns": done_ns, "expect": expect}}
+
+
+def report(folder, **changes):
+    lines = (CASES / "sequencer_report.txt").read_text().splitlines()
+    fields = {line.split()[0]: line for line in lines}
+    for key, text in changes.items():
+        if text is None:
+            fields.pop(key)
+        else:
+            fields[key] = f"{key} {text}"
+    (folder / "sequencer.txt").write_text("\n".join(fields.values()) + "\n")
+
+
+def test_fail_maps_known_answer(tmp_path):
+    report(tmp_path)
+    figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
+    assert figures == {"errors": 0} and not problems
+
+
+def test_fail_map_counts_each_wrong_bit(tmp_path):
+    # one missed row in Test 1 of the supply-short column, and a clean column flagged in two rows
+    report(tmp_path, sup="0000fffe", clean="00010001")
+    figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
+    assert figures["errors"] == 3 and len(problems) == 2
+
+
+def test_swapped_tests_miss_every_bit(tmp_path):
+    report(tmp_path, sup="ffff0000", gnd="0000ffff")
+    figures, _, _, _ = measure.judge(self_test_walk(), tmp_path)
+    assert figures["errors"] == 64
+
+
+def test_walk_of_another_length_counts_once(tmp_path):
+    report(tmp_path, done_ns="3906.1")
+    figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
+    assert figures["errors"] == 1 and "done at 3906.1" in problems[0]
+
+
+@pytest.mark.parametrize("changes", [
+    {"sup": "0000fxff"}, {"gnd": "ffff000"}, {"clean": None}, {"pins_differ": "2"}, {"rows": "3 2"},
+    {"done_ns": "late"}, {"pins_differ": None},
+])
+def test_broken_sequencer_report_fails(tmp_path, changes):
+    report(tmp_path, **changes)
+    with pytest.raises(measure.MeasureError):
+        measure.judge(self_test_walk(), tmp_path)
+
+
+def test_missing_sequencer_report_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.judge(self_test_walk(), tmp_path)

@@ -40,14 +40,32 @@ def test_mode_pins_settle_before_wlen(name):
         assert rise - fall >= stimulus.GAP_NS - 1e-9
 
 
-def test_column_full_walks_every_row_in_both_tests():
+def test_column_full_hands_every_row_of_both_tests_to_the_sequencer():
     walk = stimulus.column_full()
-    tests = [check for check in walk.checks if check["kind"].startswith("test")]
-    assert {(check["kind"], check["row"]) for check in tests} == {(f"test{k}", row) for k in (1, 2) for row in range(16)}
-    flagged = {(check["kind"], check["column"]) for check in tests if check["expect"]}
-    assert flagged == {("test1", "q_sup"), ("test2", "q_gnd")}
+    assert not [check for check in walk.checks if check["kind"].startswith("test")]
+    plan = walk.self_test
+    assert (plan["first_row"], plan["rows"]) == (0, 16)
+    maps = {column: expect["map"] for column, expect in plan["expect"].items()}
+    assert maps == {"q_clean": "00000000", "q_sup": "0000ffff", "q_gnd": "ffff0000"}
+    # 228 clocks from the first edge 5 ns after start rises
+    assert plan["done_ns"] - plan["start_ns"] == pytest.approx(5.0 + 2280.0)
     reads = [check for check in walk.checks if check["kind"].startswith("read")]
     assert len(reads) == 32 and sum(check["expect"] for check in reads) == 2 * sum(stimulus.PATTERN)
+
+
+def test_column_short_walk_tests_rows_three_and_four():
+    plan = stimulus.column().self_test
+    assert plan["expect"]["q_sup"]["map"] == "00000018" and plan["expect"]["q_gnd"]["map"] == "00180000"
+    assert plan["done_ns"] - plan["start_ns"] == pytest.approx(5.0 + 320.0)
+
+
+def test_sequencer_takes_parked_pins():
+    walk = stimulus.column()
+    start = walk.self_test["start_ns"]
+    for pin in ("a0", "a1", "a2", "a3", "op0", "op1", "stb", "wlen"):
+        assert level(walk, pin, start + 1.0) == 0, pin
+    with pytest.raises(ValueError):
+        walk.sequencer(0, 1, {})
 
 
 def test_committed_walks_are_current(tmp_path):
