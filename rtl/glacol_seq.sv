@@ -1,5 +1,5 @@
 // Self-test sequencer of one Glacol column.
-// On start it walks the rows through Test 1 (shorts to supply) and then Test 2 (shorts to ground),
+// On a rising edge of start it walks the rows through Test 1 (shorts to supply) and then Test 2 (shorts to ground),
 // one test every seven clocks, and captures Q into the fail map as each test's word-line enable
 // falls. Bit ROW holds Test 1 of a row and bit 16 + ROW its Test 2. OP changes three clocks ahead of
 // the next WLEN, the address one clock ahead, and STB rises four clocks after WLEN.
@@ -35,6 +35,16 @@ module glacol_seq #(
     logic [2:0] tick;
     logic [1:0] wait_count;
     logic second_test;
+    logic start_last;
+
+    // A start held high launches one walk, so done and the map stay until start is raised again.
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            start_last <= 1'b0;
+        end else begin
+            start_last <= start;
+        end
+    end
 
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -51,7 +61,7 @@ module glacol_seq #(
         end else begin
             case (state)
                 IDLE: begin
-                    if (start) begin
+                    if (start && !start_last) begin
                         op <= OP_TEST1;
                         addr <= 4'(FIRST_ROW);
                         second_test <= 1'b0;

@@ -241,18 +241,22 @@ module glacol_seq_tb;
         plant(5'b11001, 5'b00011);
         walk(EVERY, "second walk");
 
-        // Start held high through done: the walk runs once as usual, and IDLE sees start again
-        // in the clock after done, so a second walk follows at once.
+        // Start held high through done: one walk, then done and the map hold until start falls,
+        // and a new rising edge starts the next walk.
         plant(5'b00110, 5'b01010);
         @(negedge clk);
         start = FULL;
         @(negedge clk);
         check_started(FULL, "start held");
         finish(FULL, "start held");
-        @(negedge clk);
-        check_started(FULL, "start held, restart after done");
+        repeat (20) @(negedge clk);
+        for (int c = 0; c < COLUMNS - 1; c++)
+            check(done[c] === 1'b1 && fail[c] === expected_map(c) && wlen_pulses[c] == 0,
+                  $sformatf("%s: done %b, fail map %h, %0d WLEN pulses 20 clocks after done with start held, expected 1, %h, 0",
+                            label(c), done[c], fail[c], wlen_pulses[c], expected_map(c)));
         start = '0;
-        finish(FULL, "start held, restart after done");
+        plant(5'b01001, 5'b00110);
+        walk(FULL, "start raised again");
 
         // Reset in Test 2, on the clock where STB is high
         plant(5'b11010, 5'b11100);
