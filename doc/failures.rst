@@ -281,3 +281,38 @@ command's own ngspice set-up. Without the gmin-stepping cap (itl2) mc_read finis
 not. Both decks now carry breakpoints over the low-power strobe windows as peak does, and both stopped
 runs then finished (hand runs of the CI decks with the sign-off set-up). The full CI run of that
 revision is named in the README where it finished.
+
+Sequencer pins lost in a wide co-simulation port
+------------------------------------------------
+
+The first bench wrapper gave d_cosim one 41-bit output vector (pins, fail map and done). With Icarus
+behind d_cosim, only bits 0 to 31 reached the XSPICE nodes, and the node list mapped onto them from
+bit 0 up, so WLEN (bit 36) never moved while a fail-map bit toggled in its place. Ports of at most 32
+bits map as expected, each most significant bit first. The wrapper now has one-bit inputs and
+outputs of 4, 1, 2 and 1 bits, and writes the fail maps to a file in the run folder instead of
+bridging them (scratch runs of ngspice 45 with Icarus 13).
+
+One Icarus simulation a run
+---------------------------
+
+A second d_cosim instance of the same compiled design in one deck stopped with "This VVP simulation
+has already run and can not be reused", because Icarus runs one simulation a process. The column
+benches carry three columns on one set of pin drivers, so one wrapper holds three sequencers, one on
+each column's Q. The clean column's sequencer drives the pins and the wrapper counts any clock in
+which the other two differ, which measure.py treats as a broken bench.
+
+XSPICE devices change the step control
+--------------------------------------
+
+With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing
+trtol to 1 for xspice 'A' devices"), which would change every step of the column decks that carry the
+sequencer. Their control sections `set xtrtol=7`, which keeps the step control of the other decks
+("Override trtol to 7" in the run log).
+
+Time reversal with a zero-width clock
+-------------------------------------
+
+To halve the clock's events, a trial wrapper gave the sequencers a zero-width clock pulse every 10 ns
+(`#10 clk = 0; #0 clk = 1`). The column deck at tt then stopped at 479 ns with "time reversal in
+Icarus Shim VPI". The committed wrapper keeps a 50 % clock and gates it off while the sequencers idle,
+which ran the same deck through (`signoff sim signoff/glacol.toml column --corner tt`).
