@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: setup column bench stim layout plots crossings sweep unit signoff test clean
+.PHONY: setup column bench flow stim layout plots crossings sweep unit signoff test clean
 
 # Python packages the benches and tests import
 setup:
@@ -20,6 +20,10 @@ column: setup layout
 # one bench at one corner while designing
 bench: layout
 	signoff sim signoff/glacol.toml $(BENCH) --corner $(CORNER)
+
+# the sequencer through the stock OpenROAD flow, routed and timed (under build/flow)
+flow:
+	bash flow/run.sh
 
 # input walks of the column benches (generated, committed)
 stim:
