@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: setup column bench seq stim layout plots crossings sweep unit signoff test clean
+.PHONY: setup column bench seq flow stim layout plots crossings sweep unit signoff test clean
 
 # Python packages the benches and tests import
 setup:
@@ -24,6 +24,10 @@ bench: layout
 # sequencer benches in Icarus
 seq:
 	bash tb/run.sh
+
+# the sequencer through the stock OpenROAD flow, routed and timed (under build/flow)
+flow:
+	bash flow/run.sh
 
 # input walks of the column benches (generated, committed)
 stim:
