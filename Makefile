@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= column_full
 CORNER ?= tt
 
-.PHONY: setup column bench stim layout plots crossings sweep unit signoff test clean
+.PHONY: setup column bench stim layout plots crossings sweep datasheet datasheet_table unit signoff test clean
 
 # Python packages the benches and tests import
 setup:
@@ -48,6 +48,19 @@ sweep: setup layout
 		cp -r build/signoff/glacol.sim.model/spec/model/$$corner build/sweep/ || exit 1; \
 	done
 	$(PYTHON) -m model.sweep doc/detection_sweep.csv doc/detection_sweep.png $(addprefix build/sweep/,$(SWEEP_CORNERS))
+
+# datasheet plots: both reads at tt over supply and temperature and the clamp loop, one run after
+# the other on two cores, then the PNGs in doc/ (outside CI, output committed)
+DATASHEET_AT := --at vdd=1.08,1.2,1.32 --at temp=-40,25,85
+datasheet: setup layout
+	signoff sim signoff/glacol.toml read_fast --corner tt $(DATASHEET_AT) -j 2 --out build/signoff/datasheet.read_fast
+	signoff sim signoff/glacol.toml read_lp --corner tt $(DATASHEET_AT) -j 2 --out build/signoff/datasheet.read_lp
+	signoff sim signoff/glacol.toml clamp_loop --corner tt -j 2 --out build/signoff/datasheet.clamp_loop
+	$(PYTHON) doc/datasheet_plots.py build/signoff doc
+
+# corner table of the datasheet from the last whole sign-off run, named by RUN (RUN="CI run on abc1234")
+datasheet_table:
+	$(PYTHON) doc/datasheet_table.py "$(RUN)" build/signoff/glacol/spec/values.csv signoff/glacol.toml doc/datasheet_table.rst
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

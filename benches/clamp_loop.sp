@@ -57,6 +57,8 @@ vinjvg injvg 0 dc 0 ac 1
 
 .option method=gear reltol=1e-4
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vg_head = v(vdd) - v(xclamp.vg)
 echo "vg_headroom_v = $&vg_head"
@@ -70,6 +72,8 @@ ac dec 20 1k 10g
 let loop = -ac1.v(xclamp.vg) * v(xclamp.vrep)
 let mag = abs(loop)
 let ph = 180 / pi * cph(loop)
+let mag_db = db(loop)
+wrdata loop_fast.txt mag_db ph
 let fc = -1
 meas ac fc when mag=1 fall=1
 if fc > 0
@@ -91,6 +95,8 @@ ac dec 20 1k 10g
 let loop = -ac3.v(xclamp.vg) * v(xclamp.vrep)
 let mag = abs(loop)
 let ph = 180 / pi * cph(loop)
+let mag_db = db(loop)
+wrdata loop_lp.txt mag_db ph
 let fc = -1
 meas ac fc when mag=1 fall=1
 if fc > 0

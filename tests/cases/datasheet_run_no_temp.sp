@@ -1,0 +1,3 @@
+* run at tt, 1.2 V
+.param vdd=1.2
+.end
