@@ -2,12 +2,13 @@
 // Bench wrapper that runs the column benches' self-test from glacol_seq under d_cosim in ngspice.
 // The benches carry three columns (clean, a supply short, a ground short) on one set of pin drivers,
 // so each column gets its own sequencer on its own Q, and the clean column's sequencer drives the
-// pins. The other two run in lockstep and only capture, and any cycle in which their pins differ is
+// pins. The other two run in lockstep and only capture, and any clock in which their pins differ is
 // counted. Each fail map goes to sequencer.txt in the run folder once every sequencer is done.
 module glacol_seq_cosim #(
     parameter int FIRST_ROW = 0,
     parameter int ROWS = 16
 ) (
+    input  logic       clk,
     input  logic       rst,
     input  logic       start,
     input  logic       q_clean,
@@ -19,7 +20,6 @@ module glacol_seq_cosim #(
     output logic       stb
 );
 
-    logic clk = 1'b0;
     logic started = 1'b0;
     logic [2:0] done;
     logic [31:0] fail [3];
@@ -38,16 +38,7 @@ module glacol_seq_cosim #(
 
     assign {addr, wlen, op, stb} = pins[0];
 
-    // 10 ns clock, gated off while the sequencers idle
-    // Every clock edge is a solver breakpoint in ngspice, so the clock runs only during reset and
-    // from start until all three are done, where the sequencers would hold their state anyway.
     always @(posedge start) started <= 1'b1;
-
-    initial forever begin
-        wait (rst === 1'b1 || (started && done !== 3'b111));
-        #5 clk = 1'b1;
-        #5 clk = 1'b0;
-    end
 
     always @(posedge clk) begin
         if (pins[1] !== pins[0] || pins[2] !== pins[0]) differ <= differ + 1;

@@ -21,9 +21,9 @@ STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
 
-# self-test sequencer (rtl/glacol_seq.sv), clocked at 10 ns by the bench wrapper benches/seq_cosim.sv
+# self-test sequencer (rtl/glacol_seq.sv) under the bench wrapper benches/seq_cosim.sv
 CLOCK_NS = 10.0
-RESET_NS = (2.0, 40.0)       # rst high, three clock edges
+RESET_NS = (2.0, 40.0)       # rst high over the clock's rising edges at 5 to 35 ns
 START_NS = 20.0              # start pulse, long enough for the first clock edge 5 ns after it rises
 
 
@@ -126,6 +126,23 @@ class Walk:
                                      for column, value in expect.items()}}
         self.t = done + CLOCK_NS
 
+    def clock_edges(self):
+        """Rising edges of the sequencer's clock: over the reset and from start to done. The clock
+        stops in between, while the sequencer idles, because each edge is a solver breakpoint."""
+        plan = self.self_test
+        reset = [CLOCK_NS / 2 + CLOCK_NS * k for k in range(int(RESET_NS[1] // CLOCK_NS))]
+        clocks = sequencer_clocks(plan["rows"])
+        walk = [plan["start_ns"] + CLOCK_NS / 2 + CLOCK_NS * k for k in range(clocks + 1)]
+        return reset + walk
+
+    def clock_text(self):
+        points = []
+        for rise in self.clock_edges():
+            fall = rise + CLOCK_NS / 2
+            points += [f"{rise:.3f}n 0", f"{rise + EDGE_NS:.3f}n {{vdd}}", f"{fall:.3f}n {{vdd}}",
+                       f"{fall + EDGE_NS:.3f}n 0"]
+        return " ".join(points)
+
     def _check(self, kind, row, rise, fall, expect, label, strobe=None):
         if not isinstance(expect, dict):
             expect = dict.fromkeys(self.columns, expect)
@@ -173,6 +190,7 @@ class Walk:
                          f"{low:.3f}n {{vdd}} {low + EDGE_NS:.3f}n 0)")
             lines.append(f"v_start start_src 0 pwl(0 0 {start:.3f}n 0 {start + EDGE_NS:.3f}n {{vdd}} "
                          f"{start + START_NS:.3f}n {{vdd}} {start + START_NS + EDGE_NS:.3f}n 0)")
+            lines.append(f"v_clk clk_src 0 pwl(0 0 {self.clock_text()})")
         if grid := self.grid_ns():
             # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
             # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.

@@ -208,3 +208,17 @@ def test_grid_is_given_where_the_reads_are():
     peak = stimulus.peak()
     lp_rise = next(check["rise_ns"] for check in peak.checks if check["kind"] == "read_lp")
     assert any(abs(t - (lp_rise + 25.0)) < 1e-6 for t in peak.grid_ns())
+
+
+def test_sequencer_clock_runs_over_reset_and_the_walk_only():
+    walk = stimulus.column()
+    edges = walk.clock_edges()
+    start, done = walk.self_test["start_ns"], walk.self_test["done_ns"]
+    reset = [edge for edge in edges if edge < start]
+    high, low = stimulus.RESET_NS
+    assert len(reset) >= 3 and all(high + stimulus.EDGE_NS < edge and edge + stimulus.EDGE_NS < low for edge in reset)
+    during = [edge for edge in edges if edge > start]
+    assert during[0] == pytest.approx(start + 5.0) and during[-1] == pytest.approx(done)
+    assert all(b - a == pytest.approx(stimulus.CLOCK_NS) for a, b in zip(during, during[1:]))
+    # start is high over the first edge of the walk
+    assert start + stimulus.EDGE_NS < during[0] < start + stimulus.START_NS
