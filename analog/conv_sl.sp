@@ -75,6 +75,8 @@ xth1e n2 TENB n1 VDD sg13_lv_pmos w=1u l=0.13u
 xth1t TN T1B n2 VDD sg13_lv_pmos w=1u l=0.13u
 xth2t TN T1B n3 VSS sg13_lv_nmos w=1u l=0.13u
 xth2e n3 TEN n4 VSS sg13_lv_nmos w=1u l=0.13u
-xth2 n4 VBN VSS VSS sg13_lv_nmos w=0.8u l=2u
+* The NMOS copy sits behind two switches at a low drain voltage, and at 0.8u it gave 9 to 20 % less
+* than Test 1's PMOS copy. 0.93u matches the two at tt and leaves 5 % at ss_cold (model bench).
+xth2 n4 VBN VSS VSS sg13_lv_nmos w=0.93u l=2u
 
 .ends conv_sl

@@ -272,6 +272,12 @@ cells most often because its ITH is the lower one, and at ss_cold it sets the go
 copies' own systematic errors (-0.5 to -0.9 % at a good cell's current) nearly cancel in the difference,
 which is why the model agrees with the column within 1 %.
 
+After these runs the Test 2 copy of ITH (xth2 in conv_sl) was widened from 0.8 to 0.93 um. The model
+bench then gives ITH = 2.122 / 2.135 uA at tt and 2.037 / 1.934 uA at ss_cold in Test 1 / Test 2, and
+a good P cell flagged in Test 2 at ss_cold with a probability of 8.4e-7 instead of 2.5e-5
+(``signoff sim signoff/glacol.toml model --corner C`` on the working tree after revision 26c0c7f). The
+other corners and the sweep were not run again with it.
+
 Each run of the bench took 19 to 29 s of CPU time (the bench's cpu_s, its own and its decks'), and the
 column deck alone 4 to 6.5 s of it (hand runs of the deck).
 
