@@ -25,6 +25,7 @@ rdefect_gnd xgnd.xc9.nx 0 20k
 .control
 * The sequencer is compiled here, so the run always has the RTL of the tree it runs in. XSPICE
 * devices would lower trtol to 1 for the whole circuit, so xtrtol keeps the default of 7.
+shell rm -f seq.vvp sequencer.txt
 shell iverilog -g2012 -o seq.vvp $ROOT/benches/seq_cosim.sv $ROOT/rtl/glacol_seq.sv
 set xtrtol=7
 save v(vdd) v(wlen) v(q_clean) v(q_sup) v(q_gnd)

@@ -309,10 +309,15 @@ trtol to 1 for xspice 'A' devices"), which would change every step of the column
 sequencer. Their control sections `set xtrtol=7`, which keeps the step control of the other decks
 ("Override trtol to 7" in the run log).
 
-Time reversal with a zero-width clock
--------------------------------------
+Time reversal in the Icarus run
+-------------------------------
 
-To halve the clock's events, a trial wrapper gave the sequencers a zero-width clock pulse every 10 ns
-(`#10 clk = 0; #0 clk = 1`). The column deck at tt then stopped at 479 ns with "time reversal in
-Icarus Shim VPI". The committed wrapper keeps a 50 % clock and gates it off while the sequencers idle,
-which ran the same deck through (`signoff sim signoff/glacol.toml column --corner tt`).
+The first wrapper made the sequencers' clock inside the Icarus run, gated off while they idled. The
+column deck ran through at tt, but at ss_cold, ff_hot, sf and fs ngspice printed one to five "time
+reversal in Icarus Shim VPI" errors at clock edges, which void a run, although every fail map was
+right (`signoff sim signoff/glacol.toml column`). d_cosim cannot take back a time step, and a clock
+event inside Icarus could fall behind a step that ngspice then shortened. A zero-width clock pulse
+tried to halve the events gave the same error at tt. The clock now comes from the walk as a pulse
+source through the input bridge, running only over the reset and the self-test, so every event that
+reaches Icarus is an input that ngspice has already placed. The same deck then ran at all five
+corners with right maps and no reversal.

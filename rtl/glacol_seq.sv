@@ -38,9 +38,10 @@ module glacol_seq #(
     logic start_last;
 
     // A start held high launches one walk, so done and the map stay until start is raised again.
+    // A start held through a reset launches none.
     always_ff @(posedge clk) begin
         if (rst) begin
-            start_last <= 1'b0;
+            start_last <= 1'b1;
         end else begin
             start_last <= start;
         end
@@ -52,12 +53,17 @@ module glacol_seq #(
             tick <= '0;
             wait_count <= '0;
             second_test <= 1'b0;
-            addr <= '0;
             wlen <= 1'b0;
-            op <= OP_READ;
             stb <= 1'b0;
             fail <= '0;
             done <= 1'b0;
+
+            // A reset in a test moves A and OP a clock after WLEN falls, as a walk does, so no word
+            // line opens on another row and the mode never changes under WLEN.
+            if (!wlen) begin
+                addr <= '0;
+                op <= OP_READ;
+            end
         end else begin
             case (state)
                 IDLE: begin
@@ -69,6 +75,9 @@ module glacol_seq #(
                         done <= 1'b0;
                         wait_count <= MODE_WAIT;
                         state <= ARM;
+                    end else begin
+                        addr <= '0;
+                        op <= OP_READ;
                     end
                 end
 

@@ -30,6 +30,7 @@ module glacol_column #(
     realtime wlen_fall = -1.0e9;
     realtime op_change = -1.0e9;
     realtime addr_change = -1.0e9;
+    realtime wlen_drop = -1.0e9;
 
     logic wlen_last = 1'bx;
     logic stb_last = 1'bx;
@@ -95,6 +96,8 @@ module glacol_column #(
             pulse++;
             q = 1'bx;
         end
+        if (falling && wlen_last === 1'b1)
+            wlen_drop = $realtime;
         if (falling) begin
             wlen_fall = $realtime;
             pulse++;
@@ -128,7 +131,7 @@ module glacol_column #(
             breach("OP went unknown");
 
         #0;
-        if (wlen === 1'b1 && wlen_rise < $realtime)
+        if ((wlen === 1'b1 && wlen_rise < $realtime) || wlen_drop == $realtime)
             breach("OP changed while WLEN was high");
     end
 
@@ -142,7 +145,7 @@ module glacol_column #(
             breach("address went unknown");
 
         #0;
-        if (wlen === 1'b1 && wlen_rise < $realtime)
+        if ((wlen === 1'b1 && wlen_rise < $realtime) || wlen_drop == $realtime)
             breach("address changed while WLEN was high");
     end
 

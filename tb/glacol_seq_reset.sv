@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Power-up reset of glacol_seq in Icarus: every output bit known after one reset clock
+// Power-up reset of glacol_seq in Icarus: every output bit known after a reset of two clocks
 module glacol_seq_reset;
 
     logic clk = 1'b0;
@@ -42,14 +42,15 @@ module glacol_seq_reset;
     endtask
 
     initial begin
-        // Reset is held for exactly one rising edge while start and q are still unknown, as they
-        // are when the MCU's own logic comes out of power-up alongside the sequencer.
+        // Reset is held for exactly two rising edges while start and q are still unknown, as they
+        // are when the MCU's own logic comes out of power-up alongside the sequencer. The first edge
+        // drops WLEN and the second parks A and OP, which never move on the edge that WLEN falls.
         #1;
         $display("before the first clock, %0d of 41 output bits unknown",
                  unknown_bits({addr, wlen, op, stb, fail, done}));
-        @(negedge clk);
+        repeat (2) @(negedge clk);
         rst = 1'b0;
-        sample("one clock after reset");
+        sample("after a reset of two clocks");
 
         // idle with start low, q still unknown
         start = 1'b0;

@@ -271,11 +271,22 @@ module glacol_seq_tb;
                             wlen[c], stb[c], op[c]));
         end
         check(fail[1] !== 32'd0, "column 1 has an empty fail map before the reset");
+        // WLEN and STB drop at the first reset edge, A and OP follow a clock later
         rst = 1'b1;
+        @(negedge clk);
+        for (int c = 0; c < COLUMNS; c++) begin
+            check(wlen[c] === 1'b0 && stb[c] === 1'b0 && fail[c] === 32'd0 && done[c] === 1'b0,
+                  $sformatf("%s one clock into a reset in Test 2: wlen %b, stb %b, fail map %h, done %b, expected 0",
+                            label(c), wlen[c], stb[c], fail[c], done[c]));
+            if (c < COLUMNS - 1)
+                check(addr[c] === 4'd4 && op[c] === OP_TEST2,
+                      $sformatf("%s one clock into a reset in Test 2: addr %0d, op %b moved with WLEN, expected 4 and 11",
+                                label(c), addr[c], op[c]));
+        end
         @(negedge clk);
         rst = 1'b0;
         for (int c = 0; c < COLUMNS; c++) begin
-            check_reset(c, "one clock into a reset in Test 2");
+            check_reset(c, "two clocks into a reset in Test 2");
             wlen_pulses[c] = 0;
             stb_pulses[c] = 0;
         end
@@ -283,6 +294,21 @@ module glacol_seq_tb;
         for (int c = 0; c < COLUMNS; c++)
             check_reset(c, "five clocks after the reset");
         walk(EVERY, "walk after the reset");
+
+        // a start held high through a reset launches no walk
+        @(negedge clk);
+        start = EVERY;
+        rst = 1'b1;
+        repeat (2) @(negedge clk);
+        rst = 1'b0;
+        repeat (10) @(negedge clk);
+        for (int c = 0; c < COLUMNS; c++)
+            check(wlen_pulses[c] == 0 && op[c] === 2'b00 && done[c] === 1'b0,
+                  $sformatf("%s: %0d WLEN pulses, op %b, done %b with start held through a reset, expected 0, 00, 0",
+                            label(c), wlen_pulses[c], op[c], done[c]));
+        start = '0;
+        @(negedge clk);
+        walk(EVERY, "walk after a start held through reset");
 
         // pin rules broken anywhere in the run
         for (int c = 0; c < COLUMNS; c++) begin

@@ -38,7 +38,7 @@ def test_column_rules_known_answers(tmp_path):
     assert breaches == {
         "legal": 0, "mode_setup": 1, "mode_while_high": 1, "addr_setup": 1, "addr_while_high": 1,
         "wlen_low_short": 1, "addr_unknown": 1, "strobe_early": 1, "strobe_while_low": 1,
-        "wlen_fell_under_strobe": 1, "abort": 0, "decisions": 0,
+        "wlen_fell_under_strobe": 1, "abort": 2, "decisions": 0,
     }
     assert answers == {
         "after_rise": "x", "before_decision": "x", "test2_clean": "0", "held_after_fall": "0",

@@ -110,7 +110,8 @@ module column_rules;
         #50;
         report("wlen_fell_under_strobe");
 
-        // an abort: WLEN, STB, OP and the address all drop in one step
+        // an abort: WLEN, STB, OP and the address all drop in one step, so OP and the address each
+        // move under a falling WLEN
         op = 2'b10;
         addr = 4'd5;
         #20 wlen = 1'b1;
@@ -139,7 +140,7 @@ module column_rules;
         #2.1 $display("q %s %b", "test2_ground", q);
         #7.9 wlen = 1'b0;
         stb = 1'b0;
-        op = 2'b10;
+        #10 op = 2'b10;
         supply_short = 1'b0;
         #20 wlen = 1'b1;
         #40 stb = 1'b1;

@@ -119,13 +119,30 @@ transistors (row model_agreement). Its equations, parameters and figures are in
 corner (ss_cold) with column points on transistors, and writes
 [doc/detection_sweep.csv](doc/detection_sweep.csv) and [doc/detection_sweep.png](doc/detection_sweep.png).
 
+## Self-test sequencer
+
+rtl/glacol_seq.sv is the SystemVerilog sequencer that runs the self-test. On a rising edge of start it
+walks the sixteen rows through Test 1 and then Test 2 on a 10 ns clock, seven clocks a test (OP set
+30 ns before WLEN, the address 10 ns before it, STB 40 ns after it, Q captured as WLEN falls), and
+returns a 32-bit fail map (bit ROW for Test 1, bit 16 + ROW for Test 2) with done after 228 clocks.
+Its self-checking testbench (tb/glacol_seq_tb.sv) runs it against a behavioural column with shorts
+planted by column and kind and checks every pin rule on every edge, and tb/glacol_seq_reset.sv counts
+unknown outputs after reset in Icarus (`make seq`, command bench `sequencer`). flow/run.sh takes it
+through the kit's stock OpenROAD flow to a routed block and times it at the slow and the fast corner
+with a 5 % derate (`make flow`, command bench `flow`). In column_full and column the sequencer runs in
+ngspice under d_cosim with Icarus (benches/seq_cosim.sv, benches/drive_seq.inc): its outputs reach the
+column's pins through kit gates, each column's Q comes back through a bridge, and measure.py checks the
+fail map it returns against the shorts that each column carries. The reads and writes of those walks
+still come from pulse sources. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 The junction model's own deck (benches/mtj_check.sp) runs in the unit tests: at 70 uA the state is
 half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
 
 ## Running it
 
-The project needs the sign-off command `signoff`, ngspice, KLayout (with its Python module) and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, ngspice with its Icarus co-simulation library
+(ivlng), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (with
+its Python module) and the IHP SG13G2 kit under `$PDK_ROOT`.
 `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -149,9 +166,12 @@ sweep (outside CI, output committed).
 | folder | contents |
 |---|---|
 | analog/ | one block a file, and the top `glacol` |
-| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/), measure.py and the model's block decks |
+| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/), measure.py, the model's block decks and the sequencer's co-simulation wrapper |
+| rtl/ | the self-test sequencer |
+| tb/ | the sequencer's testbench, behavioural column and reset test |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | model/ | the Python model, its command bench and the detection sweep |
 | layout/ | readcore.py, which draws clamp, refmirror and latch from the kit's PCells, and plot.py |
 | signoff/ | glacol.toml, readcore.toml, the copies of the locked limits (the column and the read core), and pending |
 | tests/ | unit tests, tests/cases for inputs written here, tests/faults for the planted bugs |
-| doc/ | the design review table, design failure notes, attempts at missed limits, deck run times, the crossings, the model, the detection sweep and the layout pictures |
+| doc/ | the datasheet and its plots, the design review table, design failure notes, attempts at missed limits, deck run times, the crossings, the model, the detection sweep and the layout pictures |
