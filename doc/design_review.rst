@@ -338,3 +338,59 @@ and three short runs of its own (read_fast with a short column added), and its C
        of the pa-pb reset short, so it starts each decision level with both sides (Design failures,
        Read pair in the test decision)
      - latch_decisions (latch_check holds SN 30 mV off VSN against each test's answer), mc_test
+
+Review of the sequencer and its co-simulation
+---------------------------------------------
+
+The sequencer, its testbench and its run inside the column decks were reviewed from the
+specification, the plan's pins and operation, the RTL, the benches and their run logs, with scratch
+Icarus benches of the reviewer's own. No column deck or flow was run for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 a reset in a test moves A and OP with WLEN's fall
+     - A reset at any of the clocks where WLEN is high dropped WLEN and set A to 0 and OP to 00 on the
+       same edge, so the column could see another row's address and a read mode under a closing word
+       line
+     - breaks the pin rules after a reset in a test
+     - A reset drops WLEN and STB at once and moves A and OP a clock later, once WLEN is low, and the
+       idle state parks them at 0. rst must be held for two clocks from power-up
+     - seq_bench (a reset while STB is high in Test 2, A and OP checked one and two clocks in),
+       seq_reset (a reset of two clocks)
+   * - S2 the behavioural column missed a change at the instant WLEN falls
+     - Its rule checks read WLEN after the change, when it was already low, so a sequencer that moved
+       every address on the capture edge passed with no failure
+     - a bench that passes a broken walk
+     - The column keeps the time of each WLEN fall and counts an A or OP change at that time
+     - seq_bench, and the unit test of the column's rules (an abort that moves A and OP with WLEN counts
+       twice)
+   * - S3 a start held through a reset launched a walk
+     - start_last was reset to 0, so a start high across a reset looked like a new edge
+     - a walk the MCU did not ask for
+     - start_last is reset to 1
+     - seq_bench (start held through a reset, no WLEN pulse in ten clocks)
+   * - S4 stale files in a reused run folder
+     - The column decks compile the sequencer with a shell command, whose failure ngspice ignores, so a
+       seq.vvp or a sequencer report left in the folder could be used
+     - a wrong pass if a run folder were not emptied
+     - The decks remove both files before compiling
+     - column, column_full
+   * - S5 time reversal in the Icarus run
+     - With the clock made inside Icarus, column printed "time reversal in Icarus Shim VPI" at four
+       corners (Design failures, Time reversal in the Icarus run)
+     - voids the column runs
+     - The clock comes from the walk through the input bridge
+     - column at every corner, column_full
+   * - S6 the datasheet and the plan disagree on the test's length
+     - The plan budgets six clocks a test. The sequencer takes seven (STB four clocks after WLEN, the
+       capture one clock later, two clocks low so that the address never moves on the edge WLEN
+       falls), 2.28 us for a column
+     - documents only
+     - The datasheet gives the sequencer's own timing
+     - seq_bench (the walk's length to the clock)
