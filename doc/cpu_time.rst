@@ -59,7 +59,14 @@ Tried and not kept, all as `signoff sim` or hand runs:
 - bypass, gminfactor 3 to 100, gmin 1e-10 and 1e-9, and plain Newton first (itl1 100): no saving, or
   thousands more iterations;
 - fewer parallel runs: eight copies of an mc_read sample at once took 22.5 s each against 25.4 s with
-  four and 26.1 s alone, so signoff's -j would not cut the CPU time.
+  four and 26.1 s alone, so signoff's -j would not cut the CPU time;
+- mc_test's breakpoints after each test strobe 0.5 ns apart instead of 0.2 ns (seven in place of
+  sixteen): sample 10 at sf stopped with "timestep too small" at 284 ns, and the other 49 samples took
+  35 s each on a loaded machine, no clear saving (`signoff sim signoff/glacol.toml mc_test` on a copy of
+  the tree after revision 26c0c7f);
+- a sawtooth clock for the sequencer in column (a sharp rise and a slow fall, two breakpoints a clock
+  instead of four): 274 against 290 s at tt with both runs side by side, within the spread of runs
+  here, so the plain clock stays.
 
 The figures below are the run times of the CI run on a clean clone of revision 3cf0ff7, on this
 machine's 8 cores with every core busy: the time from each run's deck to its log in its run folder,

@@ -276,7 +276,7 @@ After these runs the Test 2 copy of ITH (xth2 in conv_sl) was widened from 0.8 t
 bench then gives ITH = 2.122 / 2.135 uA at tt and 2.037 / 1.934 uA at ss_cold in Test 1 / Test 2, and
 a good P cell flagged in Test 2 at ss_cold with a probability of 8.4e-7 instead of 2.5e-5
 (``signoff sim signoff/glacol.toml model --corner C`` on the working tree after revision 26c0c7f). The
-other corners and the sweep were not run again with it.
+table above is from before the change. The detection sweep below was run again with it.
 
 Each run of the bench took 19 to 29 s of CPU time (the bench's cpu_s, its own and its decks'), and the
 column deck alone 4 to 6.5 s of it (hand runs of the deck).
@@ -294,9 +294,10 @@ current while ITH1 hardly moves. ff_hot is the weakest for ground shorts (4.5 si
 its ITH2 is the highest and its latch offset the largest, but its 20 kOhm margin is still 19 sigma.
 
 In the model at tt, a supply short is flagged with a probability of at least 0.999 up to 250 kOhm on
-its own row and 200 kOhm on another row, and a ground short up to 63 kOhm on its own row and 100 kOhm on
-another, whose junction pulls BL directly. From 20 to 200 kOhm the column points agree within 4.1 % at
-both corners. Outside that span they drift, and the points that miss by more than 15 % stay in the CSV
+its own row (P cell) and 200 kOhm on another row, and a ground short up to 50 kOhm on its own row and
+100 kOhm on another, whose junction pulls BL directly. At ss_cold the edges are 250 and 160 kOhm for a
+supply short and 63 and 100 kOhm for a ground short. From 20 to 200 kOhm the column points agree
+within 4.1 % at both corners (``make sweep`` on revision 43910a9, with the Test 2 ITH at 0.93 um). Outside that span they drift, and the points that miss by more than 15 % stay in the CSV
 with a note. At a 2 kOhm supply short at tt the model reads 305 uA against the column's 231 uA, because
 the copies lose their ratio far beyond their design current (-11 % at 200 uA in the conveyor bench) and
 SL leaves the bench's sweep. From 1 MOhm up the output is under 1 uA and the copies' systematic offset
