@@ -27,7 +27,7 @@ DEVICES = {
     "bl_cascode_amp": {"file": "analog/conv_bl.sp", "name": "xi2p", "kind": PMOS, "w": 4.0, "l": 1.0, "parts": 1},
     "sl_cascode_amp": {"file": "analog/conv_sl.sp", "name": "xi2p", "kind": PMOS, "w": 4.0, "l": 1.0, "parts": 1},
     "ith1": {"file": "analog/conv_sl.sp", "name": "xth1", "kind": PMOS, "w": 1.6, "l": 2.0, "parts": 1},
-    "ith2": {"file": "analog/conv_sl.sp", "name": "xth2", "kind": NMOS, "w": 0.8, "l": 2.0, "parts": 1},
+    "ith2": {"file": "analog/conv_sl.sp", "name": "xth2", "kind": NMOS, "w": 0.93, "l": 2.0, "parts": 1},
     "vbp_diode": {"file": "analog/bias.sp", "name": "xdp", "kind": PMOS, "w": 4.0, "l": 2.0, "parts": 1},
     "vbn_diode": {"file": "analog/bias.sp", "name": "xdn", "kind": NMOS, "w": 2.0, "l": 2.0, "parts": 1},
     "vbn_copy": {"file": "analog/bias.sp", "name": "xmn", "kind": NMOS, "w": 2.0, "l": 2.0, "parts": 1},
