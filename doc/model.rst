@@ -294,10 +294,10 @@ current while ITH1 hardly moves. ff_hot is the weakest for ground shorts (4.5 si
 its ITH2 is the highest and its latch offset the largest, but its 20 kOhm margin is still 19 sigma.
 
 In the model at tt, a supply short is flagged with a probability of at least 0.999 up to 250 kOhm on
-its own row (P cell) and 200 kOhm on another row, and a ground short up to 50 kOhm on its own row and
+its own row (P cell) and 200 kOhm on another row, and a ground short up to 63 kOhm on its own row and
 100 kOhm on another, whose junction pulls BL directly. At ss_cold the edges are 250 and 160 kOhm for a
 supply short and 63 and 100 kOhm for a ground short. From 20 to 200 kOhm the column points agree
-within 4.1 % at both corners (``make sweep`` on revision 43910a9, with the Test 2 ITH at 0.93 um). Outside that span they drift, and the points that miss by more than 15 % stay in the CSV
+within 4.1 % at both corners (``make sweep`` on revision 4cee93e, with the Test 2 ITH at 0.93 um). Outside that span they drift, and the points that miss by more than 15 % stay in the CSV
 with a note. At a 2 kOhm supply short at tt the model reads 305 uA against the column's 231 uA, because
 the copies lose their ratio far beyond their design current (-11 % at 200 uA in the conveyor bench) and
 SL leaves the bench's sweep. From 1 MOhm up the output is under 1 uA and the copies' systematic offset
