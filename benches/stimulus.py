@@ -25,6 +25,7 @@ PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
 CLOCK_NS = 10.0
 RESET_NS = (2.0, 40.0)       # rst high over the clock's rising edges at 5 to 35 ns
 START_NS = 20.0              # start pulse, long enough for the first clock edge 5 ns after it rises
+LEAD_CLOCKS = 2              # clock edges before start
 
 
 def sequencer_clocks(rows):
@@ -127,12 +128,14 @@ class Walk:
         self.t = done + CLOCK_NS
 
     def clock_edges(self):
-        """Rising edges of the sequencer's clock: over the reset and from start to done. The clock
-        stops in between, while the sequencer idles, because each edge is a solver breakpoint."""
+        """Rising edges of the sequencer's clock: over the reset and from two clocks before start to
+        done. The clock stops in between, while the sequencer idles, because each edge is a solver
+        breakpoint. The two edges before start let the sequencer see start low, as a free-running
+        clock would, so that start's rise is an edge to it."""
         plan = self.self_test
         reset = [CLOCK_NS / 2 + CLOCK_NS * k for k in range(int(RESET_NS[1] // CLOCK_NS))]
         clocks = sequencer_clocks(plan["rows"])
-        walk = [plan["start_ns"] + CLOCK_NS / 2 + CLOCK_NS * k for k in range(clocks + 1)]
+        walk = [plan["start_ns"] + CLOCK_NS / 2 + CLOCK_NS * k for k in range(-LEAD_CLOCKS, clocks + 1)]
         return reset + walk
 
     def clock_text(self):
@@ -194,8 +197,9 @@ class Walk:
         if grid := self.grid_ns():
             # The strobe comes from inside the column, so nothing else gives the solver a breakpoint there.
             # Without one it took 1 to 2 ns steps across the latch's regeneration and left Q on either side.
-            # A low-power window is 20 ns long and costly, so only peak, column and mc_read get it; in
-            # the latter two the solver collapsed its step there at ss_cold without it.
+            # A low-power window is 20 ns long and costly, so only peak, column, column_full and mc_read
+            # get it. In the last three the solver collapsed its step there without it (column_full at tt
+            # once the Test 2 ITH was resized).
             text = " ".join(f"{t:.3f}n {index % 2}" for index, t in enumerate(grid, start=1))
             lines.append(f"v_grid grid 0 pwl(0 0 {text})")
         return "\n".join(lines) + "\n"
@@ -221,6 +225,7 @@ def column_full():
     """Sixteen rows in three columns (clean, a supply short and a ground short), then the sequencer's
     self-test of every row."""
     walk = Walk("column_full", columns=THREE_COLUMNS)
+    walk.grid_lp = True
     walk.idle(100)
     for row, bit in enumerate(PATTERN):
         if bit:

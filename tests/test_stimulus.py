@@ -214,9 +214,11 @@ def test_sequencer_clock_runs_over_reset_and_the_walk_only():
     walk = stimulus.column()
     edges = walk.clock_edges()
     start, done = walk.self_test["start_ns"], walk.self_test["done_ns"]
-    reset = [edge for edge in edges if edge < start]
     high, low = stimulus.RESET_NS
+    reset = [edge for edge in edges if edge < low]
     assert len(reset) >= 3 and all(high + stimulus.EDGE_NS < edge and edge + stimulus.EDGE_NS < low for edge in reset)
+    before = [edge for edge in edges if reset[-1] < edge < start]
+    assert len(before) == stimulus.LEAD_CLOCKS and before[-1] == pytest.approx(start - 5.0)
     during = [edge for edge in edges if edge > start]
     assert during[0] == pytest.approx(start + 5.0) and during[-1] == pytest.approx(done)
     assert all(b - a == pytest.approx(stimulus.CLOCK_NS) for a, b in zip(during, during[1:]))
