@@ -38,7 +38,9 @@ save v(bl) v(sl) v(vblt) v(vslt) v(vtn) i(vcb) i(vcs)
 + @n.xbl.xmc.nsg13_lv_pmos[gm] @n.xbl.xmc.nsg13_lv_pmos[ids] @n.xbl.xmc.nsg13_lv_pmos[gds]
 + @n.xsl.xmd.nsg13_lv_nmos[gm] @n.xsl.xmd.nsg13_lv_nmos[ids]
 + @n.xsl.xmc.nsg13_lv_nmos[gm] @n.xsl.xmc.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gds]
-dc ibl -40u 100u 1u
+* BL's sweep ends at 80 uA, twice the most that a 1 kOhm ground short draws through a P cell. With
+* the SL sink drawn wide (the planted fault) the solver lost the point at 92.5 uA at ss_cold.
+dc ibl -40u 80u 1u
 wrdata model_bl.txt v(bl) v(vblt) i(vcb) @n.xbl.xmd.nsg13_lv_pmos[gm] @n.xbl.xmd.nsg13_lv_pmos[ids] @n.xbl.xmc.nsg13_lv_pmos[gm] @n.xbl.xmc.nsg13_lv_pmos[ids] @n.xbl.xmc.nsg13_lv_pmos[gds]
 dc isl -40u 400u 2u
 wrdata model_sl.txt v(sl) v(vslt) i(vcs) @n.xsl.xmd.nsg13_lv_nmos[gm] @n.xsl.xmd.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gm] @n.xsl.xmc.nsg13_lv_nmos[ids] @n.xsl.xmc.nsg13_lv_nmos[gds]
