@@ -321,3 +321,31 @@ tried to halve the events gave the same error at tt. The clock now comes from th
 source through the input bridge, running only over the reset and the self-test, so every event that
 reaches Icarus is an input that ngspice has already placed. The same deck then ran at all five
 corners with right maps and no reversal.
+
+Sequencer never started in the column decks
+-------------------------------------------
+
+Once the sequencer took only a rising edge of start (start_last reset to 1, so that a start held
+through a reset launches nothing), every column run in CI ended without a fail map. The bench clock
+had stopped after the reset, so the sequencer never saw start low and took its rise for a level that
+had been there all along. A free-running clock would have shown it start low. The walk now runs the
+clock for two edges before start rises, and column then returned the right maps at all five corners
+(`signoff sim signoff/glacol.toml column`).
+
+Solver stop in a low-power read of column_full
+----------------------------------------------
+
+In the CI run after the Test 2 ITH copy was widened, column_full at tt stopped with "timestep too
+small" 25 ns into the low-power read of row 4, where the latch regenerates. It had no breakpoints over
+the low-power strobe windows, which column, mc_read and peak already carried for the same stop. It
+now carries them too.
+
+Planted fault lost the conveyor bench's operating point
+-------------------------------------------------------
+
+With the SL sink drawn wide (the planted fault conv_sl_sink_widened), the model's conveyor deck at
+ss_cold lost its DC point at 92.5 uA of BL current and every analysis after it, so the model bench
+failed instead of missing model_agreement, and the fault did not count as caught. Finer steps and a
+higher iteration limit did not help. The BL sweep now ends at 80 uA, twice the most a 1 kOhm ground
+short draws, and the faulted copy then runs through and misses model_agreement by 427 % at ss_cold
+(`signoff sim signoff/glacol.toml model --corner ss_cold` on a copy with the fault applied).
