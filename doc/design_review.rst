@@ -89,10 +89,11 @@ Second reading of the plan
      - A sequencer checked only against a model can change OP one cycle before WLEN and give the column
        half its idle set-up while every row passes
      - can hide a wrong fail map
-     - The sequencer must drive the test walk of column_full and a short walk of column in ngspice, with
-       the capture, gap and idle-setup cycles in its budget. The column's own timing is now 40 ns from
-       WLEN to STB and 20 ns from an OP change to WLEN.
-     - not built yet, listed in signoff/pending (sequencer)
+     - The sequencer drives the test walk of column_full and a short walk of column in ngspice under
+       d_cosim, and measure.py checks the fail map it returns. Its budget is seven clocks a test (STB
+       four clocks after WLEN, the capture one clock later, two clocks low) and three clocks from an OP
+       change to WLEN, 2.28 us for a column
+     - column, column_full (fail maps), seq_bench (every pin rule on every edge)
    * - R2 no DRC or LVS of the drawn read core
      - A drawn clamp with a spacing error still reads in time, and no row looks at the layout
      - can pass an unmakeable core
