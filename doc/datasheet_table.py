@@ -14,7 +14,13 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GENERATOR = "doc/datasheet_table.py"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-HEADER = ["Row", "Corner", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Netlist"]
+HEADER = ["Row", "Corner", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Source"]
+
+# signoff calls every column bench's netlist "schematic", but each one that holds clamp, refmirror or
+# latch simulates them as extracted from the drawn core
+SOURCES = {"model": "model, fitted at the corner", "sequencer": "RTL in Icarus", "flow": "routed block",
+           "clamp_loop": "extracted clamp"}
+COLUMN_SOURCE = "schematic, extracted read core"
 
 
 class TableError(Exception):
@@ -123,12 +129,19 @@ def group(values, corners, rows):
             entry = measured[where]
             numbers = entry["values"]
             lines.append([name, where, _number(min(numbers)), _number(statistics.median(numbers)),
-                          _number(max(numbers)), spec.get("unit", ""), limit, ", ".join(entry["netlists"])])
+                          _number(max(numbers)), spec.get("unit", ""), limit, source(spec, entry["netlists"])])
         seen = {entry["corner"] for entry in measured.values()}
         for corner in expected:
             if corner not in seen:
                 lines.append([name, corner, "", "", "", spec.get("unit", ""), limit, "not measured"])
     return lines
+
+
+def source(spec, netlists):
+    bench = spec["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return ", ".join(COLUMN_SOURCE if netlist == "schematic" else netlist for netlist in netlists)
 
 
 def _number(value):

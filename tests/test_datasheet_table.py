@@ -32,7 +32,8 @@ def test_config_follows_its_include():
 
 def test_minimum_median_maximum_at_each_corner():
     lines = lines_of()
-    assert line(lines, "access_fast", "tt")[2:] == ["5.703", "5.812", "6.104", "ns", "at most 10", "schematic"]
+    assert line(lines, "access_fast", "tt")[2:] == ["5.703", "5.812", "6.104", "ns", "at most 10",
+                                                       "schematic, extracted read core"]
     assert line(lines, "access_fast", "ss_cold")[2:5] == ["6.642", "6.735", "6.966"]
 
 
@@ -105,3 +106,10 @@ def test_main_fails_on_garbled_values(tmp_path, capsys):
 
 def test_main_needs_a_run_name(tmp_path):
     assert table.main(["datasheet_table.py", " ", str(CASES / "datasheet_values.csv")]) == 2
+
+
+def test_source_names_what_was_simulated():
+    assert table.source({"figure": "model.test1_error_pct"}, ["schematic"]) == "model, fitted at the corner"
+    assert table.source({"figure": "flow.violations"}, ["schematic"]) == "routed block"
+    assert table.source({"figure": "read_fast.access_ns"}, ["schematic"]) == "schematic, extracted read core"
+    assert table.source({"figure": "core_read.access_ns"}, ["extracted"]) == "extracted"
