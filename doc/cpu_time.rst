@@ -11,8 +11,9 @@ mc_test integrate with trap, the others with gear.
 The sense latch's strobe comes from inside the column, so no source gives the solver a breakpoint
 there, and a step of 1 to 2 ns across it once left the latch on either side (Design failures, Reads
 decided between two time points). Every walk with a fast read therefore carries breakpoints 0.2 ns
-apart over each fast strobe window, and peak, column and mc_read over the low-power ones too (column
-and mc_read stopped with "timestep too small" there at ss_cold without them). Giving the 20 ns
+apart over each fast strobe window, and peak, column, column_full and mc_read over the low-power ones
+too (column and mc_read stopped with "timestep too small" there at ss_cold without them, column_full
+at tt). Giving the 20 ns
 low-power windows breakpoints in every deck cost about 10 CPU minutes in the CI run on 8e2961c, so the
 other decks at 1e-4 rely on their 1 ns step limit there instead. mc_test also gets breakpoints over
 the 3 ns after each test strobe, where its latch regenerates (Design failures, Solver stopped at a test
@@ -68,11 +69,12 @@ Tried and not kept, all as `signoff sim` or hand runs:
   instead of four): 274 against 290 s at tt with both runs side by side, within the spread of runs
   here, so the plain clock stays.
 
-The figures below are the run times of the CI run on a clean clone of revision 3cf0ff7, on this
-machine's 8 cores with every core busy: the time from each run's deck to its log in its run folder,
-which is close to its CPU time, as ngspice runs one thread. The model's is the bench's own cpu_s.
-Per-run times differ by up to 30 % between CI runs of the same decks here (peak 213 and 280 s at tt),
-and this machine takes about 1.7 times as long a run as the one of the CI run on 8e301db.
+The figures below are the run times of the CI run on a clean clone of revision a8688e9, on this
+machine's 8 cores with every core busy: the time from each run's deck or command to its log in its
+run folder, which is close to its CPU time, as ngspice and the flow run one thread. mc_read and
+mc_test have no tt run of their own, only samples. Per-run times differ by up to 30 % between CI runs
+of the same decks here (peak 213 and 280 s at tt), and this machine takes about 1.7 times as long a
+run as the one of the CI run on 8e301db.
 
 .. list-table::
    :header-rows: 1
@@ -87,86 +89,100 @@ and this machine takes about 1.7 times as long a run as the one of the CI run on
      - 0.30 + 0.16 + 2 x 0.09 us
      - 2 ns
      - 1e-3
-     - 44 s
-     - 50 runs, 1953 s
-   * - peak (three columns)
-     - 1.71 us
-     - 1 ns
-     - 1e-3
-     - 282 s
-     - 5 runs, 1400 s
+     -
+     - 50 runs, 1785 s
    * - mc_read
      - 0.20 us
      - 1 ns
      - 1e-4
-     - 31 s
-     - 50 runs, 1391 s
-   * - column_full (three columns)
-     - 3.44 us
+     -
+     - 50 runs, 1527 s
+   * - column_full (three columns, sequencer)
+     - 3.91 us
      - 1 ns
      - 1e-4
-     - 1087 s
-     - 1 run, 1087 s
-   * - column (three columns)
-     - 0.57 us
+     - 1446 s
+     - 1 run, 1446 s
+   * - column (three columns, sequencer)
+     - 0.68 us
      - 1 ns
      - 1e-4
-     - 190 s
-     - 5 runs, 873 s
+     - 265 s
+     - 5 runs, 1315 s
+   * - peak (three columns)
+     - 1.71 us
+     - 1 ns
+     - 1e-3
+     - 257 s
+     - 5 runs, 1270 s
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
-     - 52 s
-     - 10 runs, 441 s
+     - 36 s
+     - 10 runs, 348 s
    * - powerup
      - 2.43 us
      - 1 ns
      - 1e-4
-     - 49 s
-     - 5 runs, 271 s
-   * - read_fast
-     - 1.16 us
-     - 1 ns
-     - 1e-4
-     - 48 s
-     - 5 runs, 249 s
+     - 57 s
+     - 5 runs, 279 s
    * - conveyor_loop
      - .ac, four operating points
      - none
      - 1e-4
-     - 38 s
-     - 5 runs, 179 s
+     - 30 s
+     - 5 runs, 176 s
+   * - read_fast
+     - 1.16 us
+     - 1 ns
+     - 1e-4
+     - 33 s
+     - 5 runs, 171 s
+   * - flow (OpenROAD, one thread)
+     - synthesis to routing, two timing sessions
+     -
+     -
+     -
+     - 1 run, 144 s
    * - model (seven block decks)
      - .op, .dc and .noise
      - none
      - 1e-4
-     - 26 to 32 s
-     - 5 runs, 142 s
+     - 26 s
+     - 5 runs, 117 s
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
-     - 10 s
-     - 5 runs, 63 s
+     - 9 s
+     - 5 runs, 51 s
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
-     - 21 s
-     - 1 run, 21 s
+     - 16 s
+     - 1 run, 16 s
    * - clamp_loop
      - .ac, two ranges
      - none
      - 1e-4
      - 3 s
-     - 5 runs, 16 s
+     - 5 runs, 12 s
+   * - sequencer (Icarus bench and reset test)
+     -
+     -
+     -
+     -
+     - 1 run, under 1 s
 
-The glacol decks add up to about 134 minutes in that run. The whole CI took 1847 s of wall time and
-137.7 CPU minutes, as .ci/run printed them, against 100.3 minutes for revision aff5e7e on this machine
-(run by hand on a clean clone while other runs shared the cores). The budget of 100 CPU minutes is
-missed, which signoff/pending lists (ci_budget). The breakpoints after mc_test's test strobes took an
-mc_test sample from 24 to 39 s, and the walk of peak grew by its row 9 reads, but neither can go
-without a solver stop or a missed case. mc_read and column got breakpoints over their low-power
-strobes in the next revision, which adds to both. column_full is the longest single run (18 minutes);
-on a machine with two cores the whole CI would take about 70 minutes.
+The runs add up to 144.3 minutes. The whole CI took 2189 s of wall time and 147.1 CPU minutes, as
+.ci/run printed them, against 137.7 minutes for revision 3cf0ff7 and 100.3 for aff5e7e on this
+machine. The budget of 100 CPU minutes and the aim of 30 minutes of wall time are missed, which
+signoff/pending lists (ci_budget). The sequencer made column 50 % and column_full 33 % longer than
+their pulse-source walks in the run on 3cf0ff7: each test takes seven clocks (70 ns) against 56 ns,
+the OP changes wait three clocks, and every clock edge is a solver breakpoint, so the walk's clock
+runs only over the reset and the self-test. column_full also carries the low-power strobe breakpoints
+now. The flow took 144 s. column_full started 633 s into the
+run and ended it alone 1446 s later (signoff/pending, bench_order). On a machine with two cores the
+whole CI would take about 75 minutes.

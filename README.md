@@ -50,18 +50,15 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision 3cf0ff7
+Every figure below comes from the sign-off run that CI made on a clean clone of revision a8688e9
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
-margin to the limit. In that run two decks stopped in the solver at ss_cold ("timestep too small" as
-the latch regenerated in a low-power read), so mc_read and function gave no value there, and
-glacol.toml ended SIGNOFF FAIL. The next revision gives those two decks breakpoints over the
-low-power strobe windows (Design failures, Solver stopped at a test strobe at sf), and the figures of
-mc_read and function below are from its CI run where it is named. readcore.toml ended SIGNOFF PASS.
-The run took 1847 s and 137.7 CPU minutes on 8 cores, over the 100-minute budget (Deck run times,
-[doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget).
+margin to the limit. Both configurations ended SIGNOFF PASS. The run took 2189 s and 147.1 CPU
+minutes on 8 cores, over the 100-minute budget and the 30-minute aim (Deck run times,
+[doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget). Every row at every corner is
+in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
@@ -70,21 +67,27 @@ The run took 1847 s and 137.7 CPU minutes on 8 cores, over the 100-minute budget
 | supply_lp | 30 uA at tt | 26.51 uA | tt | 3.49 uA | met |
 | peak_current | 30 uA | 24.02 uA | fs | 5.98 uA | met |
 | write_p2ap | 20 ns | 6.26 ns | ss_cold | 13.74 ns | met |
-| mc_read | 0 errors | 0 (CI run on d7c5a52) | every corner | worst SN split 105 mV (ss_cold) | met |
-| mc_test | 0 errors | 0 | every corner | worst TN split 19.7 mV | met |
-| function_typ | 0 wrong bits | 0 | tt | | met |
-| function | 0 wrong bits | 0 (CI run on d7c5a52) | every corner | | met |
+| mc_read | 0 errors | 0 | every corner | worst SN split 105 mV (ss_cold) | met |
+| mc_test | 0 errors | 0 | every corner | worst TN split 25.5 mV (sf) | met |
+| function_typ | 0 wrong bits | 0, sequencer in the run | tt | | met |
+| function | 0 wrong bits | 0, sequencer in the run | every corner | | met |
 | pm_clamp_fast | 60 deg | 88.3 deg | ss_cold | 28.3 deg | met |
 | pm_clamp_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
 | pm_conveyor_sl | 60 deg | 78.1 deg | ss_cold | 18.1 deg | met |
 | startup | 0 wrong results | 0 | every corner | | met |
 | model_agreement | 15 % | 0.94 % (model against the column on transistors) | sf | 14.06 % | met |
+| seq_bench | 0 failed checks | 0 (RTL in Icarus) | | | met |
+| seq_reset | 0 unknown outputs | 0 (RTL in Icarus) | | | met |
+| seq_route | 0 violations | 0 (routed block) | | | met |
+| seq_setup_slow | 0 ns | 3.013 ns | slow Liberty, 5 % derate | 3.013 ns | met |
+| seq_hold_slow | 0 ns | 0.349 ns | slow Liberty, 5 % derate | 0.349 ns | met |
+| seq_setup_fast | 0 ns | 4.178 ns | fast Liberty, 5 % derate | 4.178 ns | met |
+| seq_hold_fast | 0 ns | 0.164 ns | fast Liberty, 5 % derate | 0.164 ns | met |
 | peak_reads (own row) | 0 wrong answers | 0 | every corner | | met |
 | supply_fast (reported) | none | 62.4 uA | tt | | reported |
 | gnd_short_50k (stretch) | 0 misses | 0 | every corner | | met |
-| read_0v9 (stretch) | 40 ns | 28.92 ns | ss_cold | 11.08 ns | met |
-| seq_bench, seq_reset, seq_route, four seq slack rows | | no figure | | | not built, pending |
+| read_0v9 (stretch) | 40 ns | 28.93 ns | ss_cold | 11.07 ns | met |
 
 The drawn read core (signoff/readcore.toml, corners tt, ss_cold and ff_hot): DRC clean and LVS
 matched for clamp (2390.6 um2), refmirror (313.7 um2) and latch (325.4 um2, 84.2 fF of extracted
@@ -97,27 +100,19 @@ wiring after its read pair got its own select).
 | core_pm_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | latch_decisions (own row) | 0 errors | 0 | every corner | | met |
 
-All three planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl,
-conv_sl_sink_widened (the SL sink drawn wider than its copy) by model_agreement, and
+All four planted faults are caught: conv_bl_compensation_off by pm_conveyor_bl,
+conv_sl_sink_widened (the SL sink drawn wider than its copy) by model_agreement,
+seq_fail_bit_swapped (a fail-map bit written at the wrong index in the sequencer) by seq_bench, and
 latch_test_pair_swapped (a layout slip) by LVS of the latch. The block benches at the crossings that
 no corner covers are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, schematic).
 
 peak_current is met since the BL hold waits at VSS between reads: a supply short used to return its
 current to the fast-range ladder tap through the hold and lift every clamp leg to about 36 uA. The
 attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the findings in
-the design review ([doc/design_review.rst](doc/design_review.rst)). The sequencer with its flow and
-the datasheet are not built yet, and every part that is missing stands in signoff/pending.
-
-## Model
-
-The Python model (model/, numpy and scipy) gives the read margin and read-error probability in each
-range, the Test 1 and Test 2 output against the resistance of a short, and the probability that a
-short or a good cell is flagged. The command bench `model` fits it at each corner from block decks
-(benches/model_*.sp) and holds its Test 1 output at a 200 kOhm supply short against the column on
-transistors (row model_agreement). Its equations, parameters and figures are in
-[doc/model.rst](doc/model.rst). `make sweep` runs it from 1 kOhm to 10 MOhm at tt and at the worst
-corner (ss_cold) with column points on transistors, and writes
-[doc/detection_sweep.csv](doc/detection_sweep.csv) and [doc/detection_sweep.png](doc/detection_sweep.png).
+the design review ([doc/design_review.rst](doc/design_review.rst)). The Test 2 threshold copy was
+widened after the model showed it 9 to 20 % below Test 1's, which raised the worst TN split of
+mc_test from 19.7 to 25.5 mV. signoff/pending holds only the CI's time (ci_budget) and the bench
+order that signoff chooses (bench_order).
 
 ## Self-test sequencer
 
@@ -159,7 +154,9 @@ CPU minutes. `make layout` writes the read core's GDS under build/layout (never 
 by `make test` before the sign-off), `make plots` redraws the layout pictures in doc/, and
 `make crossings` runs the block benches at the crossings outside CI. `make setup` installs the
 Python packages (pytest, numpy, scipy, matplotlib) with pip, and `make sweep` redraws the detection
-sweep (outside CI, output committed).
+sweep (outside CI, output committed). `make seq` runs the sequencer's testbench and reset test,
+`make flow` its OpenROAD flow (under build/flow), `make datasheet` the runs and plots of the datasheet,
+and `make datasheet_table RUN="..."` its corner table from a whole sign-off run.
 
 ## Files
 
