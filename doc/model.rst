@@ -276,7 +276,10 @@ After these runs the Test 2 copy of ITH (xth2 in conv_sl) was widened from 0.8 t
 bench then gives ITH = 2.122 / 2.135 uA at tt and 2.037 / 1.934 uA at ss_cold in Test 1 / Test 2, and
 a good P cell flagged in Test 2 at ss_cold with a probability of 8.4e-7 instead of 2.5e-5
 (``signoff sim signoff/glacol.toml model --corner C`` on the working tree after revision 26c0c7f). The
-table above is from before the change. The detection sweep below was run again with it.
+table above is from before the change. The detection sweep below was run again with it. In the CI
+sign-off run on revision a8688e9 the model bench bounds the probability that a good column is
+flagged at 1.2e-7 (tt), 1.5e-5 (ss_cold), 1.5e-7 (ff_hot), 2.3e-7 (sf) and 8.0e-8 (fs), and
+test1_error_pct is 0.94 % at worst (sf).
 
 Each run of the bench took 19 to 29 s of CPU time (the bench's cpu_s, its own and its decks'), and the
 column deck alone 4 to 6.5 s of it (hand runs of the deck).
