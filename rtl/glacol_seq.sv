@@ -1,8 +1,9 @@
 // Self-test sequencer of one Glacol column.
-// On a rising edge of start it walks the rows through Test 1 (shorts to supply) and then Test 2 (shorts to ground),
-// one test every seven clocks, and captures Q into the fail map as each test's word-line enable
-// falls. Bit ROW holds Test 1 of a row and bit 16 + ROW its Test 2. OP changes three clocks ahead of
-// the next WLEN, the address one clock ahead, and STB rises four clocks after WLEN.
+// On a rising edge of start it walks the rows through Test 1 (shorts to supply) and then Test 2
+// (shorts to ground), one test every seven clocks, and captures Q into the fail map as each test's
+// word-line enable falls. Bit ROW holds Test 1 of a row and bit 16 + ROW its Test 2. OP changes three
+// clocks ahead of the next WLEN, the address one clock ahead, and STB rises four clocks after WLEN.
+// From power-up, rst must be held for two clocks.
 module glacol_seq #(
     parameter int FIRST_ROW = 0,
     parameter int ROWS = 16
