@@ -56,9 +56,11 @@ the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner f
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. Both configurations ended SIGNOFF PASS. The run took 2189 s and 147.1 CPU
-minutes on 8 cores, over the 100-minute budget and the 30-minute aim (Deck run times,
-[doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget). Every row at every corner is
-in the datasheet's corner table.
+minutes on 8 cores. The CI run on revision 34be270, which changes only documents, the datasheet
+table's generator and a comment after it, gave the same values, the same verdicts and every fault
+caught in 1807 s and 123.3 CPU minutes. Both are over the 100-minute budget, and the first is over
+the 30-minute aim (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
+ci_budget). Every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
