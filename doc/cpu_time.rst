@@ -69,6 +69,14 @@ Tried and not kept, all as `signoff sim` or hand runs:
   instead of four): 274 against 290 s at tt with both runs side by side, within the spread of runs
   here, so the plain clock stays.
 
+Where the time goes, from one mc_read sample at tt (the CI run's deck on 34be270, run again by hand
+with the sign-off set-up and `rusage`): 19.4 s in all, of which the operating point took about 1 s
+(441 iterations) and the transient 17.2 s, 1884 accepted and 240 rejected time points at 3.2
+iterations each. Loading the matrix, which evaluates the PSP transistor model, took 89 % of it. The
+breakpoints over the two low-power strobe windows cost a quarter: without them the same sample took
+15.0 s (1044 points), and with every third of them 16.9 s. They stay, because mc_read stopped at
+ss_cold without them.
+
 The figures below are the run times of the CI run on a clean clone of revision a8688e9, on this
 machine's 8 cores with every core busy: the time from each run's deck or command to its log in its
 run folder, which is close to its CPU time, as ngspice and the flow run one thread. mc_read and
