@@ -21,6 +21,8 @@ STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
 
+OPCODE = {"read": 0, "write": 1, "test1": 2, "test2": 3}
+
 # self-test sequencer (rtl/glacol_seq.sv) under the bench wrapper benches/seq_cosim.sv
 CLOCK_NS = 10.0
 RESET_NS = (2.0, 40.0)       # rst high over the clock's rising edges at 5 to 35 ns
@@ -32,7 +34,6 @@ def sequencer_clocks(rows):
     """Clocks from the edge that takes start to the one that sets done: three to the first WLEN, seven
     a test, three more for the OP change between the tests and one to return to read mode."""
     return 14 * rows + 4
-OPCODE = {"read": 0, "write": 1, "test1": 2, "test2": 3}
 
 
 class Walk:
@@ -114,6 +115,8 @@ class Walk:
         for pin in ("a0", "a1", "a2", "a3", "op0", "op1", "stb", "wlen"):
             self._set(pin, 0, self.t)
         start = self.t
+        if start - LEAD_CLOCKS * CLOCK_NS <= RESET_NS[1]:
+            raise ValueError(f"{self.name}: the sequencer's start at {start} ns overlaps its reset clock")
         first_edge = start + CLOCK_NS / 2
         done = first_edge + sequencer_clocks(rows) * CLOCK_NS
         window = sum(1 << row for row in range(first_row, first_row + rows))

@@ -224,3 +224,10 @@ def test_sequencer_clock_runs_over_reset_and_the_walk_only():
     assert all(b - a == pytest.approx(stimulus.CLOCK_NS) for a, b in zip(during, during[1:]))
     # start is high over the first edge of the walk
     assert start + stimulus.EDGE_NS < during[0] < start + stimulus.START_NS
+
+
+def test_sequencer_start_must_clear_the_reset_clock():
+    walk = stimulus.Walk("early", columns=stimulus.THREE_COLUMNS)
+    walk.idle(40)
+    with pytest.raises(ValueError):
+        walk.sequencer(0, 2, {})
