@@ -188,7 +188,10 @@ The runs add up to 144.3 minutes. The whole CI took 2189 s of wall time and 147.
 .ci/run printed them, against 137.7 minutes for revision 3cf0ff7 and 100.3 for aff5e7e on this
 machine. The next CI run, on revision 34be270 with the same decks, gave the same values in 1807 s and
 123.3 CPU minutes, its runs adding up to 121.2 minutes (mc_read 1503 s, mc_test 1278, column_full
-1189, column 1092, peak 993, flow 134), which shows how far run times move between runs here. The budget of 100 CPU minutes and the aim of 30 minutes of wall time are missed, which
+1189, column 1092, peak 993, flow 134), and the run on d13d450 the same values in 1583 s and 97.0
+CPU minutes, its runs adding up to 93.2 minutes (column_full 1102 s, mc_read 989, mc_test 988,
+column 820, peak 795, flow 113), which shows how far run times move between runs here. column_full
+started 390 s into that run. The budget of 100 CPU minutes and the aim of 30 minutes of wall time are missed, which
 signoff/pending lists (ci_budget). The sequencer made column 50 % and column_full 33 % longer than
 their pulse-source walks in the run on 3cf0ff7: each test takes seven clocks (70 ns) against 56 ns,
 the OP changes wait three clocks, and every clock edge is a solver breakpoint, so the walk's clock

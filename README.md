@@ -58,8 +58,10 @@ layout in that run, and every other block on its schematic. The worst corner is 
 margin to the limit. Both configurations ended SIGNOFF PASS. The run took 2189 s and 147.1 CPU
 minutes on 8 cores. The CI run on revision 34be270, which changes only documents, the datasheet
 table's generator and a comment after it, gave the same values, the same verdicts and every fault
-caught in 1807 s and 123.3 CPU minutes. Both are over the 100-minute budget, and the first is over
-the 30-minute aim (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
+caught in 1807 s and 123.3 CPU minutes, and the one on d13d450 (a check and a move of constants in
+benches/stimulus.py, with the same generated walks) the same again in 1583 s and 97.0 CPU minutes.
+The same decks thus took 97 to 147 CPU minutes on this machine, so the 100-minute budget is not held
+with a margin (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
 ci_budget). Every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
