@@ -13,13 +13,12 @@ xdrv_stb stb stb_src stb_seq vdrv 0 sg13g2_nand2_1
 xdrv_din din din_src vdrv 0 sg13g2_inv_1
 xdrv_range range range_src vdrv 0 sg13g2_inv_1
 
-* sequencer in Icarus (benches/seq_cosim.sv), compiled into the run folder as seq.vvp by the deck
+* sequencer in Icarus (benches/seq_cosim.sv), compiled into the run folder as seq.vvp by benches/columns.py
 * The clock comes from the walk, which runs it only in reset and in the self-test: a clock inside
 * the Icarus run stopped the column decks with "time reversal in Icarus Shim VPI" at four corners.
-aseq_in [clk_src rst_src start_src q_clean q_sup q_gnd]
-+ [seq_clk seq_rst seq_start seq_q_clean seq_q_sup seq_q_gnd] seq_in
+aseq_in [clk_src rst_src start_src q] [seq_clk seq_rst seq_start seq_q] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aseq [seq_clk seq_rst seq_start seq_q_clean seq_q_sup seq_q_gnd]
+aseq [seq_clk seq_rst seq_start seq_q]
 + [seq_a3 seq_a2 seq_a1 seq_a0 seq_wlen seq_op1 seq_op0 seq_stb] seq
 .model seq d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay=1n
 

@@ -140,19 +140,17 @@ def judge(walk, folder, access=False, margin=False):
                 margins.append(sign * split * 1e3)
     if "sequencer" in walk:
         wrong, late, found = self_test(walk, folder)
-        for column, count in wrong.items():
-            figures[walk["columns"][column].get("figure", "errors")] += count
-        figures["errors"] = figures.get("errors", 0) + late
+        figures["errors"] = figures.get("errors", 0) + wrong + late
         problems += found
+    paced_step(walk, folder)
     return figures, times, (min(margins) if margins else None), problems
 
 
 def self_test(walk, folder):
-    """Wrong fail-map bits for each column from the sequencer's own report, with the problems found.
+    """Wrong fail-map bits from the sequencer's own report, whether it was late, and the problems found.
 
-    The bench wrapper writes the report once every sequencer has set done: the row window, one
-    32-bit map in hex for each column, the clocks in which the lockstep sequencers' pins differed and
-    the time of done.
+    The bench wrapper (benches/seq_cosim.sv) writes the report once its sequencer has set done: the
+    row window, the 32-bit fail map in hex and the time of done.
     """
     plan = walk["sequencer"]
     path = pathlib.Path(folder) / plan["file"]
@@ -163,37 +161,60 @@ def self_test(walk, folder):
         fields = line.split()
         if not fields:
             continue
-        if fields[0] in report or len(fields) < 2:
-            raise MeasureError(f"{path}:{number}: repeated or short line: {line!r}")
+        if fields[0] in report or len(fields) < 2 or fields[0] not in ("rows", "map", "done_ns"):
+            raise MeasureError(f"{path}:{number}: repeated, short or unknown line: {line!r}")
         report[fields[0]] = fields[1:]
     try:
         rows = [int(value) for value in report["rows"]]
-        differ = int(report["pins_differ"][0])
         done_ns = float(report["done_ns"][0])
+        (text,) = report["map"]
     except (KeyError, IndexError, ValueError) as error:
-        raise MeasureError(f"{path}: no readable rows, pins_differ or done_ns ({error})") from None
+        raise MeasureError(f"{path}: no readable rows, map or done_ns ({error})") from None
     if rows != [plan["first_row"], plan["rows"]]:
         raise MeasureError(f"{path}: sequencer walked rows {rows}, the walk expects "
                            f"{[plan['first_row'], plan['rows']]}")
-    if differ:
-        raise MeasureError(f"{path}: the lockstep sequencers' pins differed in {differ} clocks")
-    wrong, problems = {}, []
-    for column, expected in plan["expect"].items():
-        fields = report.get(expected["label"])
-        if fields is None or len(fields) != 1:
-            raise MeasureError(f"{path}: no fail map for {expected['label']}")
-        text = fields[0]
-        if len(text) != 8 or any(char not in "0123456789abcdefABCDEF" for char in text):
-            raise MeasureError(f"{path}: fail map of {expected['label']} is not 32 known bits: {text}")
-        got, want = int(text, 16), int(expected["map"], 16)
-        wrong[column] = bin(got ^ want).count("1")
-        if wrong[column]:
-            problems.append(f"sequencer fail map ({column}): {got:08x}, expected {want:08x}")
+    if len(text) != 8 or any(char not in "0123456789abcdefABCDEF" for char in text):
+        raise MeasureError(f"{path}: fail map is not 32 known bits: {text}")
+    problems = []
+    got, want = int(text, 16), int(plan["map"], 16)
+    wrong = bin(got ^ want).count("1")
+    if wrong:
+        problems.append(f"sequencer fail map: {got:08x}, expected {want:08x}")
     # a walk of another length is a wrong answer too, counted once
     late = abs(done_ns - plan["done_ns"]) > 1.0
     if late:
         problems.append(f"sequencer done at {done_ns:.1f} ns, the walk expects {plan['done_ns']:.1f} ns")
     return wrong, int(late), problems
+
+
+def paced_step(walk, folder):
+    """Largest solver step in ns inside the paced spans of the walk's checks, each in its own column's
+    waveforms, and where it was. A step over the walk's bound fails the run: the latch's regeneration
+    there was not resolved."""
+    worst = None
+    cache = {}
+    for check in walk["checks"]:
+        if "paced_ns" not in check:
+            continue
+        file = walk["columns"][check["column"]]["file"]
+        if file not in cache:
+            cache[file] = [t * 1e9 for t in load_waves(pathlib.Path(folder) / file)["time"]]
+        time = cache[file]
+        start, stop = check["paced_ns"]
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"{file}: paced span {start}-{stop} ns of {check['label']} lies outside the run")
+        first, last = bisect.bisect_left(time, start), bisect.bisect_right(time, stop)
+        # each step that overlaps the span, counted over the part of it inside the span
+        for index in range(max(first, 1), min(last + 1, len(time))):
+            step = min(time[index], stop) - max(time[index - 1], start)
+            if worst is None or step > worst[0]:
+                worst = (step, f"{file} at {max(time[index - 1], start):.3f} ns")
+    if worst is None:
+        return None
+    if worst[0] > walk["pace_max_step_ns"]:
+        raise MeasureError(f"solver step of {worst[0]:.3f} ns in a paced span ({worst[1]}), "
+                           f"over {walk['pace_max_step_ns']} ns")
+    return worst
 
 
 # A read or test window runs from WLEN's rise to 2 ns after its fall starts. At ss_cold the word

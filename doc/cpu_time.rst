@@ -11,13 +11,42 @@ mc_test integrate with trap, the others with gear.
 The sense latch's strobe comes from inside the column, so no source gives the solver a breakpoint
 there, and a step of 1 to 2 ns across it once left the latch on either side (Design failures, Reads
 decided between two time points). Every walk with a fast read therefore carries breakpoints 0.2 ns
-apart over each fast strobe window, and peak, column, column_full and mc_read over the low-power ones
-too (column and mc_read stopped with "timestep too small" there at ss_cold without them, column_full
-at tt). Giving the 20 ns
-low-power windows breakpoints in every deck cost about 10 CPU minutes in the CI run on 8e2961c, so the
-other decks at 1e-4 rely on their 1 ns step limit there instead. mc_test also gets breakpoints over
-the 3 ns after each test strobe, where its latch regenerates (Design failures, Solver stopped at a test
-strobe at sf).
+apart over each fast strobe window, and mc_test over the 3 ns after each test strobe, where its latch
+regenerates (Design failures, Solver stopped at a test strobe at sf). The low-power windows are 20 ns
+long, and column, mc_read and column_full stopped with "timestep too small" there without a fine step
+(column and mc_read at ss_cold, column_full at tt). Breakpoints 0.2 ns apart held them, but each costs
+about four time points, because the solver restarts at a tenth of its step after a breakpoint: they
+took a quarter of an mc_read sample, and the low-power reads held about a third of the time points
+of peak and column_full. peak, column, column_full and mc_read now pace those windows instead: two 1 pF capacitors on sources in quadrature, switched on over each window (benches/stimulus.py),
+give the solver a truncation error that holds its step near 0.2 ns there without a breakpoint and
+without any current into the column. At trap and reltol 1e-4 a pacer at 250 MHz gave steps of
+0.18 ns on average and 0.24 ns at most, and at gear and reltol 1e-3 one at 450 MHz gave 0.18 and
+0.21 ns (a scratch deck of the pacer and an RC, 0.2 ns edges, TMAX 1 ns). Each deck sets its pacer's
+frequency (pace_mhz) beside its options, and measure.py fails a run whose step over a paced window
+exceeds 0.3 ns, so a change of method or reltol cannot leave the windows coarse unseen; the largest
+step found in column at tt was 0.256 ns. With the same set-up and machine load, side by side at tt
+(`signoff sim` on copies of the tree before and after): two mc_read samples 45.6 against 37.8 s,
+column 167 against 146 s and peak 154 against 145 s, with the same figures (peak_current 24.01 uA,
+mc_read's SN splits 204.6 to 239.8 mV). Paced, mc_read's 50 samples read right with a worst SN split
+of 105 mV at ss_cold, as with the breakpoints, and peak gave the same peak currents at all five
+corners (23.56 to 24.02 uA).
+
+Column runs
+-----------
+
+column and column_full judge the reads of their clean column only, since a short upsets the reads of
+its own column, and the shorted columns only for their fail maps. Now
+each column is its own ngspice run (benches/columns.py, a command bench, with the deck
+benches/column_run.sp): the clean column runs the whole walk, and each shorted column starts in the
+junction states that the clean one writes and runs the self-test alone, after the same 100 ns of idle
+and in the same range. The three runs go side by side, and each has its own sequencer on its own pins
+(Design failures, One Icarus simulation a run). Three columns in one deck shared one matrix, every
+time point and every breakpoint, so the runs together cost about half as much: column at tt took
+83 s of CPU for its three runs against 167 s for the three-column deck, and column_full at tt 529 s
+(clean 326 s, each shorted run about 155 s, with twelve runs sharing the 8 cores) against 1106 s (wall time 328 s
+against 1195 s), each with a right fail map in every column. Peak stays one deck of three columns,
+because it judges every junction in every column in every read, and one column alone took 3595 time
+points at tt against 3640 for the three, which would save nothing.
 
 mc_test and conveyor_loop change the defect resistor and the pin sources with `alter` between runs.
 `alterparam` with `reset` expanded the whole deck again each time: the figures are the same, and the
@@ -67,7 +96,20 @@ Tried and not kept, all as `signoff sim` or hand runs:
   the tree after revision 26c0c7f);
 - a sawtooth clock for the sequencer in column (a sharp rise and a slow fall, two breakpoints a clock
   instead of four): 274 against 290 s at tt with both runs side by side, within the spread of runs
-  here, so the plain clock stays.
+  here, so the plain clock stays;
+- the pacer over the 3 ns after each test strobe of mc_test in place of its breakpoints (700 MHz,
+  0.18 ns steps at trap and reltol 1e-3): sample 1 at fs stopped with "timestep too small" at the
+  first strobe, and a good cell was flagged in one sample at ff_hot and one at sf, where the
+  breakpoints flag none; its 50 samples were no faster (1403 s of CPU, `signoff sim` on a copy of the
+  tree with the lp pacer in), so mc_test keeps its breakpoints;
+- the pacer over the fast strobe windows too, in place of their breakpoints: an mc_read sample took
+  16 against 17 s and column 83.7 against 84.7 s of CPU at tt, side by side, and mc_read's fast-read
+  splits moved by up to 0.8 mV, so the fast windows keep their breakpoints;
+- a 10 ns step limit for peak with a 1 ns pacer over every operation, so that its microsecond of idle
+  is stepped coarsely: 153 against about 145 s at tt, because the idle points converge in few
+  iterations and cost little;
+- plain Newton first for mc_test's four operating points (no noopiter, itl1 100): every operating
+  point failed plain Newton and fell back to gmin stepping, 7603 against 7201 iterations a sample.
 
 Where the time goes, from one mc_read sample at tt (the CI run's deck on 34be270, run again by hand
 with the sign-off set-up and `rusage`): 19.4 s in all, of which the operating point took about 1 s

@@ -278,9 +278,11 @@ In the CI runs on revisions after the BL hold moved to VSS, column at ss_cold an
 (sample 4) stopped with "timestep too small" about 27 ns after a low-power read's WLEN, where the latch
 regenerates. The stops repeat exactly when a run folder's deck is run again with the sign-off
 command's own ngspice set-up. Without the gmin-stepping cap (itl2) mc_read finished and column did
-not. Both decks now carry breakpoints over the low-power strobe windows as peak does, and both stopped
-runs then finished (hand runs of the CI decks with the sign-off set-up). The full CI run of that
-revision is named in the README where it finished.
+not. Both decks then carried breakpoints over the low-power strobe windows as peak did, and both
+stopped runs then finished (hand runs of the CI decks with the sign-off set-up). The full CI run of
+that revision is named in the README where it finished. A pacer that holds the step near 0.2 ns over
+those windows without breakpoints has since replaced them (Deck run times), and mc_read at ss_cold and
+column at every corner finished with it (`signoff sim`).
 
 Sequencer pins lost in a wide co-simulation port
 ------------------------------------------------
@@ -297,9 +299,9 @@ One Icarus simulation a run
 
 A second d_cosim instance of the same compiled design in one deck stopped with "This VVP simulation
 has already run and can not be reused", because Icarus runs one simulation a process. The column
-benches carry three columns on one set of pin drivers, so one wrapper holds three sequencers, one on
-each column's Q. The clean column's sequencer drives the pins and the wrapper counts any clock in
-which the other two differ, which measure.py treats as a broken bench.
+benches first carried three columns on one set of pin drivers, so one wrapper held three sequencers,
+one on each column's Q, with the clean column's sequencer on the pins. Since each column became its
+own ngspice run (benches/columns.py), each run has one wrapper with one sequencer on its own pins.
 
 XSPICE devices change the step control
 --------------------------------------
@@ -338,7 +340,7 @@ Solver stop in a low-power read of column_full
 In the CI run after the Test 2 ITH copy was widened, column_full at tt stopped with "timestep too
 small" 25 ns into the low-power read of row 4, where the latch regenerates. It had no breakpoints over
 the low-power strobe windows, which column, mc_read and peak already carried for the same stop. It
-now carries them too.
+then carried them too, and now carries the pacer that replaced them (Deck run times).
 
 Planted fault lost the conveyor bench's operating point
 -------------------------------------------------------

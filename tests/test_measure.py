@@ -264,12 +264,11 @@ def test_peak_deck_writes_every_monitor():
 
 # fail maps reported by the sequencer wrapper
 
-def self_test_walk(done_ns=3896.0, maps=("00000000", "0000ffff", "ffff0000")):
-    columns = {name: {"file": "wave.txt", "q": name, "prefix": "x" + name[2:]} for name in ("q_clean", "q_sup", "q_gnd")}
-    expect = {name: {"label": name[2:], "map": value} for name, value in zip(columns, maps)}
-    return {"columns": columns, "checks": [],
-            "sequencer": {"file": "sequencer.txt", "first_row": 0, "rows": 16, "start_ns": 1610.0,
-                          "done_ns": done_ns, "expect": expect}}
+def self_test_walk(done_ns=2390.0, expect="0000ffff"):
+    """The supply-short run of column_full: Test 1 flags every row."""
+    return {"columns": {"q": {"file": "wave.txt", "q": "q", "prefix": "xdut"}}, "checks": [],
+            "sequencer": {"file": "sequencer.txt", "first_row": 0, "rows": 16, "start_ns": 105.0,
+                          "done_ns": done_ns, "map": expect}}
 
 
 def report(folder, **changes):
@@ -290,27 +289,33 @@ def test_fail_maps_known_answer(tmp_path):
 
 
 def test_fail_map_counts_each_wrong_bit(tmp_path):
-    # one missed row in Test 1 of the supply-short column, and a clean column flagged in two rows
-    report(tmp_path, sup="0000fffe", clean="00010001")
+    # one missed row in Test 1, and two rows flagged in Test 2 that should not be
+    report(tmp_path, map="0003fffe")
     figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
-    assert figures["errors"] == 3 and len(problems) == 2
+    assert figures["errors"] == 3 and len(problems) == 1
+
+
+def test_clean_column_flagged_in_one_row(tmp_path):
+    report(tmp_path, map="00000100")
+    figures, _, _, _ = measure.judge(self_test_walk(expect="00000000"), tmp_path)
+    assert figures["errors"] == 1
 
 
 def test_swapped_tests_miss_every_bit(tmp_path):
-    report(tmp_path, sup="ffff0000", gnd="0000ffff")
+    report(tmp_path, map="ffff0000")
     figures, _, _, _ = measure.judge(self_test_walk(), tmp_path)
-    assert figures["errors"] == 64
+    assert figures["errors"] == 32
 
 
 def test_walk_of_another_length_counts_once(tmp_path):
-    report(tmp_path, done_ns="3906.1")
+    report(tmp_path, done_ns="2400.1")
     figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
-    assert figures["errors"] == 1 and "done at 3906.1" in problems[0]
+    assert figures["errors"] == 1 and "done at 2400.1" in problems[0]
 
 
 @pytest.mark.parametrize("changes", [
-    {"sup": "0000fxff"}, {"gnd": "ffff000"}, {"clean": None}, {"pins_differ": "2"}, {"rows": "3 2"},
-    {"done_ns": "late"}, {"pins_differ": None},
+    {"map": "0000fxff"}, {"map": "000ffff"}, {"map": None}, {"map": "0000ffff 0000ffff"}, {"rows": "3 2"},
+    {"done_ns": "late"}, {"done_ns": None}, {"pins_differ": "0"},
 ])
 def test_broken_sequencer_report_fails(tmp_path, changes):
     report(tmp_path, **changes)
@@ -321,3 +326,78 @@ def test_broken_sequencer_report_fails(tmp_path, changes):
 def test_missing_sequencer_report_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.judge(self_test_walk(), tmp_path)
+
+
+# solver steps over the paced strobe spans
+
+def paced_walk(spans=((20.0, 40.0),), bound=0.3, file="wave.txt"):
+    checks = [dict(read_check(start - 15.0, start + 25.0, 0, kind="read_lp"), paced_ns=list(span))
+              for span in spans for start in (span[0],)]
+    return {"columns": {"q": {"file": file, "q": "q", "prefix": "xdut"}}, "checks": checks,
+            "pace_max_step_ns": bound}
+
+
+def write_times(path, times_ns):
+    lines = [" time v(q)"] + [f" {t * 1e-9:.6e} 0" for t in times_ns]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_paced_step_known_answer(tmp_path):
+    # 0.2 ns steps over the span, with one of 0.25 ns at 30 ns; the 2 ns steps before the span
+    # and the one that straddles its start count only inside it
+    times = [0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 19.9, 20.0]
+    t = 20.0
+    while t < 45.0:
+        t = round(t + (0.25 if abs(t - 30.0) < 1e-6 else 0.2), 6)
+        times.append(t)
+    write_times(tmp_path / "wave.txt", times)
+    step, where = measure.paced_step(paced_walk(), tmp_path)
+    assert step == pytest.approx(0.25, abs=1e-6) and "30.000" in where
+
+
+def test_paced_step_over_the_bound_fails(tmp_path):
+    # a 0.6 ns step inside the span: twice what the pacer holds it to
+    write_times(tmp_path / "wave.txt", [0.0, 10.0, 20.0, 20.2, 20.4, 21.0, 21.2, 50.0])
+    with pytest.raises(measure.MeasureError, match="0.600"):
+        measure.paced_step(paced_walk(spans=((20.0, 21.2),)), tmp_path)
+
+
+def test_paced_span_skipped_by_one_step_fails(tmp_path):
+    # no time point inside the span at all
+    write_times(tmp_path / "wave.txt", [0.0, 10.0, 50.0])
+    with pytest.raises(measure.MeasureError, match="20.000"):
+        measure.paced_step(paced_walk(), tmp_path)
+
+
+def test_paced_step_takes_the_worst_span_in_either_order(tmp_path):
+    times = [0.0, 10.0] + [round(10.0 + 0.1 * k, 6) for k in range(1, 401)]
+    # 0.28 ns steps over the first span, 0.1 ns over the second
+    times = [t for t in times if not 20.0 < t < 25.0] + [round(20.0 + 0.28 * k, 6) for k in range(1, 18)]
+    write_times(tmp_path / "wave.txt", sorted(set(times)))
+    for spans in (((20.0, 24.5), (30.0, 40.0)), ((30.0, 40.0), (20.0, 24.5))):
+        step, _ = measure.paced_step(paced_walk(spans=spans), tmp_path)
+        assert step == pytest.approx(0.28, abs=1e-6)
+
+
+def test_paced_span_read_in_its_own_columns_file(tmp_path):
+    # fine steps in wave_a.txt, a coarse one in wave_b.txt: the span of a check on column b fails
+    write_times(tmp_path / "wave_a.txt", [round(0.1 * k, 6) for k in range(600)])
+    write_times(tmp_path / "wave_b.txt", [0.0, 10.0, 20.0, 21.0, 40.0, 59.9])
+    walk = paced_walk(spans=((20.0, 21.0),))
+    walk["columns"] = {"a": {"file": "wave_a.txt", "q": "q", "prefix": "xa"},
+                       "b": {"file": "wave_b.txt", "q": "q", "prefix": "xb"}}
+    walk["checks"][0]["column"] = "a"
+    assert measure.paced_step(walk, tmp_path)[0] == pytest.approx(0.1, abs=1e-6)
+    walk["checks"][0]["column"] = "b"
+    with pytest.raises(measure.MeasureError, match="wave_b"):
+        measure.paced_step(walk, tmp_path)
+
+
+def test_paced_span_outside_the_run_fails(tmp_path):
+    write_times(tmp_path / "wave.txt", [round(0.1 * k, 6) for k in range(300)])
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.paced_step(paced_walk(spans=((20.0, 40.0),)), tmp_path)
+
+
+def test_unpaced_walk_has_no_step(tmp_path):
+    assert measure.paced_step({"columns": {}, "checks": [read_check(10.0, 20.0, 0)]}, tmp_path) is None

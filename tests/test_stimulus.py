@@ -27,7 +27,8 @@ def wlen_windows(walk):
 def test_mode_pins_settle_before_wlen(name):
     walk = stimulus.WALKS[name]()
     rises, falls = wlen_windows(walk)
-    assert rises and len(rises) == len(falls)
+    # a shorted column's walk leaves every WLEN pulse to the sequencer
+    assert (rises or walk.self_test is not None) and len(rises) == len(falls)
     for pin, least in (("op0", 20.0), ("op1", 20.0), ("din", 20.0), ("range", 20.0),
                        ("a0", 1.0), ("a1", 1.0), ("a2", 1.0), ("a3", 1.0)):
         for change in edges(walk, pin):
@@ -45,8 +46,10 @@ def test_column_full_hands_every_row_of_both_tests_to_the_sequencer():
     assert not [check for check in walk.checks if check["kind"].startswith("test")]
     plan = walk.self_test
     assert (plan["first_row"], plan["rows"]) == (0, 16)
-    maps = {column: expect["map"] for column, expect in plan["expect"].items()}
-    assert maps == {"q_clean": "00000000", "q_sup": "0000ffff", "q_gnd": "ffff0000"}
+    runs = stimulus.column_set("column_full")["runs"]
+    maps = {run: spec["walk"]["sequencer"]["map"] for run, spec in runs.items()}
+    assert maps == {"clean": "00000000", "sup": "0000ffff", "gnd": "ffff0000"}
+    assert runs["sup"]["params"] == {"rsup": "200k"} and runs["gnd"]["params"] == {"rgnd": "20k"}
     # 228 clocks from the first edge 5 ns after start rises
     assert plan["done_ns"] - plan["start_ns"] == pytest.approx(5.0 + 2280.0)
     reads = [check for check in walk.checks if check["kind"].startswith("read")]
@@ -54,9 +57,32 @@ def test_column_full_hands_every_row_of_both_tests_to_the_sequencer():
 
 
 def test_column_short_walk_tests_rows_three_and_four():
-    plan = stimulus.column().self_test
-    assert plan["expect"]["q_sup"]["map"] == "00000018" and plan["expect"]["q_gnd"]["map"] == "00180000"
-    assert plan["done_ns"] - plan["start_ns"] == pytest.approx(5.0 + 320.0)
+    runs = stimulus.column_set("column")["runs"]
+    assert runs["sup"]["walk"]["sequencer"]["map"] == "00000018"
+    assert runs["gnd"]["walk"]["sequencer"]["map"] == "00180000"
+    plan = runs["clean"]["walk"]["sequencer"]
+    assert plan["map"] == "00000000" and plan["done_ns"] - plan["start_ns"] == pytest.approx(5.0 + 320.0)
+
+
+@pytest.mark.parametrize("name, rows, short_row", [("column_full", (0, 16), 9), ("column", (3, 2), 4)])
+def test_shorted_runs_start_as_the_clean_column_ends_its_writes(name, rows, short_row):
+    clean, short = (make() for make in stimulus.COLUMN_SETS[name])
+    # the junction states the clean walk writes from all P
+    written = [0] * 16
+    for rise, _, kind, _ in operations(clean):
+        if kind == "write":
+            row = sum(level(clean, f"a{bit}", rise) << bit for bit in range(4))
+            written[row] = level(clean, "din", rise)
+    assert short.states == written and short.short_row == short_row
+    text = short.spice()
+    assert f"rdefect_sup xdut.xc{short_row}.nx vdd {{rsup}}" in text
+    assert f"rdefect_gnd xdut.xc{short_row}.nx 0 {{rgnd}}" in text
+    assert "rdefect" not in clean.spice() and ".param ap" not in clean.spice()
+    # the same rows, the same range as the clean column's self-test, no read or write before it
+    assert (short.self_test["first_row"], short.self_test["rows"]) == rows
+    assert level(short, "range", short.self_test["start_ns"]) == level(clean, "range", clean.self_test["start_ns"])
+    assert not operations(short)[:1] or operations(short)[0][0] > short.self_test["start_ns"]
+    assert not short.checks
 
 
 def test_sequencer_takes_parked_pins():
@@ -65,7 +91,7 @@ def test_sequencer_takes_parked_pins():
     for pin in ("a0", "a1", "a2", "a3", "op0", "op1", "stb", "wlen"):
         assert level(walk, pin, start + 1.0) == 0, pin
     with pytest.raises(ValueError):
-        walk.sequencer(0, 1, {})
+        walk.sequencer(0, 1)
 
 
 def test_committed_walks_are_current(tmp_path):
@@ -163,51 +189,88 @@ def test_mc_test_short_runs_stop_after_their_own_test():
             assert check["sample_ns"] < ground
 
 
-@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+IN_SETS = {make.__name__ for pair in stimulus.COLUMN_SETS.values() for make in pair}
+
+
+@pytest.mark.parametrize("name", sorted(set(stimulus.WALKS) - IN_SETS))
 def test_decks_run_to_the_end_of_their_walks(name):
     walk = stimulus.WALKS[name]()
     assert stop_ns(ROOT / "benches" / f"{name}.sp") >= walk.t - 1e-9
 
 
+@pytest.mark.parametrize("name", sorted(stimulus.COLUMN_SETS))
+def test_column_runs_last_to_the_end_of_their_walks(name):
+    for spec in stimulus.column_set(name)["runs"].values():
+        walk = stimulus.WALKS[spec["stim"].removesuffix(".inc")]()
+        assert spec["walk"]["end_ns"] >= walk.t - 1e-9
+
+
 @pytest.mark.parametrize("name", sorted(stimulus.WALKS))
-def test_grid_covers_every_read_strobe(name):
+def test_grid_covers_every_fast_read_strobe_and_nothing_else(name):
     walk = stimulus.WALKS[name]()
     grid = walk.grid_ns()
-    kinds = ("read_fast", "read_lp") if name == "peak" else ("read_fast",)
-    reads = {(check["rise_ns"], check["kind"]) for check in walk.checks if check["kind"] in kinds}
+    reads = {check["rise_ns"] for check in walk.checks if check["kind"] == "read_fast"}
     assert ("v_grid" in walk.spice()) == bool(reads or walk.grid_tests)
-    for rise, kind in reads:
-        start, stop = stimulus.STROBE_NS_AFTER[kind]
+    start, stop = stimulus.STROBE_NS_AFTER["read_fast"]
+    for rise in reads:
         inside = [t for t in grid if rise + start - 1e-9 <= t <= rise + stop + 1e-9]
         assert inside[0] == pytest.approx(rise + start) and inside[-1] == pytest.approx(rise + stop)
         assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
-    # inside a test's window, only the 3 ns after its strobe and only where asked
-    tests = [check for check in walk.checks if check["kind"].startswith("test")]
-    for check in tests:
+    # none inside a low-power read, and inside a test only over the 3 ns after its strobe where asked
+    for check in walk.checks:
         inside = [t for t in grid if check["rise_ns"] < t < check["sample_ns"]]
-        if walk.grid_tests:
+        if check["kind"] == "read_lp" or (check["kind"].startswith("test") and not walk.grid_tests):
+            assert not inside, check["label"]
+        elif check["kind"].startswith("test"):
             assert inside[0] == pytest.approx(check["strobe_ns"])
             assert inside[-1] == pytest.approx(check["strobe_ns"] + 3.0)
             assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
-        else:
-            assert not inside
 
 
-def test_grid_is_given_where_the_reads_are():
+PACED = {"peak": ("read_lp",), "mc_read": ("read_lp",), "column": ("read_lp",), "column_full": ("read_lp",)}
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+def test_pacer_covers_each_latch_decision_where_asked(name):
+    walk = stimulus.WALKS[name]()
+    kinds = PACED.get(name, ())
+    expected = set()
+    for check in walk.checks:
+        if check["kind"] == "read_lp" and "read_lp" in kinds:
+            expected.add((round(check["rise_ns"] + 15.0, 3), round(check["rise_ns"] + 35.0, 3)))
+    assert walk.paced_ns() == sorted(expected) and bool(expected) == bool(kinds)
+    text = walk.spice()
+    assert ("c_pace_sin pace_sin 0 1p" in text and "c_pace_cos pace_cos 0 1p" in text) == bool(kinds)
+    if not kinds:
+        return
+    pwl = next(line for line in text.splitlines() if line.startswith("v_pace "))
+    assert pwl.count(" 1 ") == 2 * len(expected)
+    # the deck that runs the walk sets the pacer's frequency
+    deck = "column_run" if name in stimulus.COLUMN_SETS else name
+    assert ".param pace_mhz=" in (ROOT / "benches" / f"{deck}.sp").read_text()
+    # each paced check carries its span into the expectations, with the walk's bound
+    made = walk.expectations()
+    assert made["pace_max_step_ns"] == stimulus.PACE_MAX_STEP_NS
+    spans = {tuple(check["paced_ns"]) for check in made["checks"] if "paced_ns" in check}
+    assert spans == expected
+    assert all(check["kind"] in kinds for check in made["checks"] if "paced_ns" in check)
+
+
+def test_pacer_and_grid_are_given_where_the_decisions_are():
     assert len({check["rise_ns"] for check in stimulus.peak().checks if check["kind"].startswith("read")}) == 7
     assert stimulus.mc_read().grid_ns() and not stimulus.write().grid_ns()
-    # tests get breakpoints after their strobe in mc_test only, none before it
+    # tests get breakpoints after their strobe in mc_test only, none before it, and no pacer
     mc_test = stimulus.mc_test()
     strobes = [check["strobe_ns"] for check in mc_test.checks]
     assert mc_test.grid_ns() and min(mc_test.grid_ns()) == pytest.approx(min(strobes))
+    assert not mc_test.paced_ns()
     column = stimulus.column()
     assert not [t for t in column.grid_ns() for check in column.checks
                 if check["strobe_ns"] is not None and check["rise_ns"] < t < check["sample_ns"]]
-    # a low-power strobe window gets breakpoints in peak only
-    assert not stimulus.read_bench("read_lp", 0).grid_ns()
+    assert not stimulus.read_bench("read_lp", 0).grid_ns() and not stimulus.read_bench("read_lp", 0).paced_ns()
     peak = stimulus.peak()
     lp_rise = next(check["rise_ns"] for check in peak.checks if check["kind"] == "read_lp")
-    assert any(abs(t - (lp_rise + 25.0)) < 1e-6 for t in peak.grid_ns())
+    assert (lp_rise + 15.0, lp_rise + 35.0) in peak.paced_ns()
 
 
 def test_sequencer_clock_runs_over_reset_and_the_walk_only():
@@ -230,4 +293,4 @@ def test_sequencer_start_must_clear_the_reset_clock():
     walk = stimulus.Walk("early", columns=stimulus.THREE_COLUMNS)
     walk.idle(40)
     with pytest.raises(ValueError):
-        walk.sequencer(0, 2, {})
+        walk.sequencer(0, 2)

@@ -130,9 +130,12 @@ unknown outputs after reset in Icarus (`make seq`, command bench `sequencer`). f
 through the kit's stock OpenROAD flow to a routed block and times it at the slow and the fast corner
 with a 5 % derate (`make flow`, command bench `flow`). In column_full and column the sequencer runs in
 ngspice under d_cosim with Icarus (benches/seq_cosim.sv, benches/drive_seq.inc): its outputs reach the
-column's pins through kit gates, each column's Q comes back through a bridge, and measure.py checks the
-fail map it returns against the shorts that each column carries. The reads and writes of those walks
-still come from pulse sources. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+column's pins through kit gates, the column's Q comes back through a bridge, and measure.py checks the
+fail map it returns against the short that the column carries. Each of those benches runs its clean
+column and its two shorted ones as three ngspice runs side by side (benches/columns.py): the clean
+column is written, read in both ranges and tested, and each shorted one starts in the written states
+and is only tested, since its reads are not judged. The reads and writes of those walks still come
+from pulse sources. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The junction model's own deck (benches/mtj_check.sp) runs in the unit tests: at 70 uA the state is
 half-way to AP 5.7 ns after the current steps, from a plain ngspice run of the model alone.
