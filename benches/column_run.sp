@@ -10,8 +10,8 @@
 .param ap0=0 ap1=0 ap2=0 ap3=0 ap4=0 ap5=0 ap6=0 ap7=0 ap8=0 ap9=0 ap10=0 ap11=0 ap12=0 ap13=0 ap14=0 ap15=0
 .param rsup=1e12 rgnd=1e12
 .param tstop=100n
-* pacer of the low-power strobe windows: at trap and reltol 1e-4, 250 MHz gives steps of about 0.18 ns
-* (0.24 ns at most) there, which measure.py holds under 0.3 ns
+* pacer of the low-power strobe windows (benches/stimulus.py), 250 MHz for trap and reltol 1e-4: steps of
+* 0.18 ns on average and 0.24 ns at most in a scratch deck, and measure.py fails a run over 0.3 ns
 .param pace_mhz=250
 * walk
 

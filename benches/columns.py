@@ -1,33 +1,23 @@
 #!/usr/bin/env python3
-"""Command bench of the column walks: the clean column and the two shorted ones as one ngspice run
-each, side by side, judged together.
-
-Usage: columns.py NAME   (column or column_full, from benches/stim/NAME.json)
-
-The clean column runs the whole walk: writes, reads in both ranges, then its sequencer's self-test.
-Each shorted column (a 200 kOhm supply short, a 20 kOhm ground short) starts in the junction states
-the clean one writes and runs the self-test alone, because its reads would not be judged. Separate
-runs take the shorted columns out of the clean column's matrix and time steps, and each run has its
-own sequencer on its own pins. Every run works in its own folder under $SIGNOFF_DIR at the corner
-that signoff gives through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The figures are those of
-measure.py, summed over the runs: errors counts wrong read bits, wrong fail-map bits and late walks.
-"""
+"""Column benches (column, column_full): the clean and the two shorted columns as three ngspice runs."""
 
 import json
 import os
 import pathlib
-import re
 import resource
+import signal
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 import measure  # noqa: E402
+from model import ModelError  # noqa: E402
+from model.spice import ERROR, assemble, run_environment  # noqa: E402
 
 DECK = ROOT / "benches" / "column_run.sp"
 WALK_LINE = "* walk"
-ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small", re.IGNORECASE)
 TIMEOUT_S = 3600
 
 
@@ -43,25 +33,18 @@ def environment(name):
 
 
 def deck_text(header, netlist, run, spec):
-    """The column deck for one run: corner header, block netlist, the deck with its project
-    includes made absolute, the run's walk in place of the walk line, and its parameters."""
+    """The column deck for one run at the corner, with the run's walk in place of the walk line and
+    its parameters ahead of the control section."""
     lines = DECK.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise RunError(f"{DECK}: no title line")
     if lines.count(WALK_LINE) != 1:
         raise RunError(f"{DECK}: no single '{WALK_LINE}' line for the run's walk")
     params = dict(spec["params"], tstop=f"{spec['walk']['end_ns'] + 1.0:.1f}n")
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {ROOT / match.group(1)}"
-        if line == WALK_LINE:
-            line = f".include {ROOT / 'benches' / 'stim' / spec['stim']}"
-        if line.strip().lower() == ".control":
-            body.extend(f".param {name}={value}" for name, value in params.items())
-        body.append(line)
-    return "\n".join([f"* column run {run}", header.rstrip(), f".include {netlist}", *body]) + "\n"
+    try:
+        text = assemble(DECK, header, netlist, f"column run {run}", params)
+    except ModelError as error:
+        raise RunError(str(error)) from None
+    walk = f".include {ROOT / 'benches' / 'stim' / spec['stim']}"
+    return "\n".join(walk if line == WALK_LINE else line for line in text.splitlines()) + "\n"
 
 
 def compile_sequencer(folder, plan):
@@ -81,23 +64,18 @@ def start(folder, header, netlist, run, spec):
     (folder / "run.sp").write_text(deck_text(header, netlist, run, spec))
     if "sequencer" in spec["walk"]:
         compile_sequencer(folder, spec["walk"]["sequencer"])
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:
-        # Hand runs get the kit's init with one thread, as signoff gives every run. PDK is set here
-        # because a shell may name another kit.
-        environment["PDK"] = "ihp-sg13g2"
-        init = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if not init.is_file():
-            raise RunError(f"{init}: no ngspice init")
-        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    try:
+        variables = run_environment(folder)
+    except ModelError as error:
+        raise RunError(str(error)) from None
     with (folder / "run.log").open("w") as log:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=variables, stdout=log,
                                 stderr=subprocess.STDOUT)
 
 
-def finish(folder, run, process):
+def finish(folder, run, process, deadline):
     try:
-        code = process.wait(timeout=TIMEOUT_S)
+        code = process.wait(timeout=max(deadline - time.monotonic(), 0.0))
     except subprocess.TimeoutExpired:
         process.kill()
         process.wait()
@@ -108,6 +86,42 @@ def finish(folder, run, process):
     for line in text.splitlines():
         if ERROR.search(line):
             raise RunError(f"{run}: {line.strip()} (see {folder / 'run.log'})")
+
+
+def stop(started):
+    for _, process in started:
+        if process.poll() is None:
+            process.kill()
+        process.wait()
+
+
+def run_all(folder, header, netlist, runs):
+    """Start every run, then wait for all of them together. A run that cannot start stops the others,
+    and the first failure is the one reported."""
+    started = []
+    try:
+        for run, spec in runs.items():
+            started.append((run, start(folder / run, header, netlist, run, spec)))
+    except BaseException:
+        stop(started)
+        raise
+    deadline = time.monotonic() + TIMEOUT_S
+    failures = []
+    try:
+        for run, process in started:
+            try:
+                finish(folder / run, run, process, deadline)
+            except RunError as error:
+                failures.append(str(error))
+    finally:
+        stop(started)
+    if failures:
+        raise RunError("; ".join(failures))
+
+
+def terminated(number, frame):
+    # stopped from outside: leave no ngspice run behind
+    raise SystemExit(f"columns: stopped by signal {number}")
 
 
 def main(argv=None):
@@ -122,27 +136,14 @@ def main(argv=None):
         netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
         if not netlist.is_file():
             raise RunError(f"{netlist}: no netlist")
-        started = []
-        try:
-            for run, spec in runs.items():
-                started.append((run, start(folder / run, header, netlist, run, spec)))
-        finally:
-            # every run started is waited for, so that none outlives the bench
-            failures = []
-            for run, process in started:
-                try:
-                    finish(folder / run, run, process)
-                except RunError as error:
-                    failures.append(str(error))
-            if failures:
-                raise RunError("; ".join(failures))
+        run_all(folder, header, netlist, runs)
         errors, problems = 0, []
         for run, spec in runs.items():
             # every run writes its waveforms to the end of its walk, checks or none
             for column in spec["walk"]["columns"].values():
-                time = measure.load_waves(folder / run / column["file"])["time"]
-                if time[-1] < (spec["walk"]["end_ns"] - 1e-3) * 1e-9:
-                    raise RunError(f"{run}: {column['file']} ends at {time[-1] * 1e9:.1f} ns, before the walk")
+                times = measure.load_waves(folder / run / column["file"])["time"]
+                if times[-1] < (spec["walk"]["end_ns"] - 1e-3) * 1e-9:
+                    raise RunError(f"{run}: {column['file']} ends at {times[-1] * 1e9:.1f} ns, before the walk")
             figures, _, _, found = measure.judge(spec["walk"], folder / run)
             if set(figures) != {"errors"}:
                 raise RunError(f"{run}: figures {sorted(figures)}, expected errors only")
@@ -154,10 +155,11 @@ def main(argv=None):
     for problem in problems:
         print(f"miss: {problem}")
     print(f"errors = {errors}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return 0
 
 
 if __name__ == "__main__":
+    signal.signal(signal.SIGTERM, terminated)
     sys.exit(main())

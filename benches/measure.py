@@ -166,7 +166,8 @@ def self_test(walk, folder):
         report[fields[0]] = fields[1:]
     try:
         rows = [int(value) for value in report["rows"]]
-        done_ns = float(report["done_ns"][0])
+        (done,) = report["done_ns"]
+        done_ns = float(done)
         (text,) = report["map"]
     except (KeyError, IndexError, ValueError) as error:
         raise MeasureError(f"{path}: no readable rows, map or done_ns ({error})") from None
@@ -201,6 +202,8 @@ def paced_step(walk, folder):
             cache[file] = [t * 1e9 for t in load_waves(pathlib.Path(folder) / file)["time"]]
         time = cache[file]
         start, stop = check["paced_ns"]
+        if not start < stop:
+            raise MeasureError(f"paced span {start}-{stop} ns of {check['label']} is empty or reversed")
         if start < time[0] or stop > time[-1]:
             raise MeasureError(f"{file}: paced span {start}-{stop} ns of {check['label']} lies outside the run")
         first, last = bisect.bisect_left(time, start), bisect.bisect_right(time, stop)
@@ -210,6 +213,8 @@ def paced_step(walk, folder):
             if worst is None or step > worst[0]:
                 worst = (step, f"{file} at {max(time[index - 1], start):.3f} ns")
     if worst is None:
+        if "pace_max_step_ns" in walk:
+            raise MeasureError("the walk is paced, but none of its checks has a paced span")
         return None
     if worst[0] > walk["pace_max_step_ns"]:
         raise MeasureError(f"solver step of {worst[0]:.3f} ns in a paced span ({worst[1]}), "

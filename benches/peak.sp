@@ -20,8 +20,8 @@ xload_gnd qb_gnd q_gnd vdrv 0 sg13g2_buf_1
 rdefect_sup xsup.xc5.nx vdd 200k
 rdefect_gnd xgnd.xc5.nx 0 20k
 
-* pacer of the low-power strobe windows (benches/stimulus.py): at gear and reltol 1e-3, 450 MHz gives steps of about 0.18 ns
-* (0.21 ns at most) there, which measure.py holds under 0.3 ns
+* pacer of the low-power strobe windows (benches/stimulus.py), 450 MHz for gear and reltol 1e-3: steps of
+* 0.18 ns on average and 0.21 ns at most in a scratch deck, and measure.py fails a run over 0.3 ns
 .param pace_mhz=450
 .option method=gear reltol=1e-3 itl1=1000 itl6=1000 rshunt=1e12 noopiter itl2=15
 .tran 100p 1711n 0 1n

@@ -296,7 +296,9 @@ def short_walk(name, first_row, rows, states, short_row):
     """A shorted column's run: the junctions start in the states the clean column writes, and the
     sequencer's self-test follows the same 100 ns of idle that opens the clean walk. Its reads would
     not be judged, since a short upsets its column's reads, so it makes none."""
-    walk = Walk(name, range_=0)   # in the low-power range, as the clean column after its reads
+    # low-power range and DIN high, as the clean column leaves them after its writes and reads
+    walk = Walk(name, range_=0)
+    walk._set("din", 1, walk.t)
     walk.states = list(states)
     walk.short_row = short_row
     walk.idle(100)
@@ -315,7 +317,7 @@ def column_short():
 
 
 # Each column bench runs its clean column and two shorted ones side by side (benches/columns.py):
-# run name: (walk, the deck parameter that closes its short, its value, the test that flags it)
+# run name: (the deck parameter that closes its short, its value, the test that flags it)
 SHORTS = {"sup": ("rsup", "200k", 1), "gnd": ("rgnd", "20k", 2)}
 COLUMN_SETS = {"column_full": (column_full, column_full_short), "column": (column, column_short)}
 

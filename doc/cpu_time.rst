@@ -22,7 +22,7 @@ give the solver a truncation error that holds its step near 0.2 ns there without
 without any current into the column. At trap and reltol 1e-4 a pacer at 250 MHz gave steps of
 0.18 ns on average and 0.24 ns at most, and at gear and reltol 1e-3 one at 450 MHz gave 0.18 and
 0.21 ns (a scratch deck of the pacer and an RC, 0.2 ns edges, TMAX 1 ns). Each deck sets its pacer's
-frequency (pace_mhz) beside its options, and measure.py fails a run whose step over a paced window
+frequency (pace_mhz) with its parameters, and measure.py fails a run whose step over a paced window
 exceeds 0.3 ns, so a change of method or reltol cannot leave the windows coarse unseen; the largest
 step found in column at tt was 0.256 ns. With the same set-up and machine load, side by side at tt
 (`signoff sim` on copies of the tree before and after): two mc_read samples 45.6 against 37.8 s,
@@ -35,18 +35,19 @@ Column runs
 -----------
 
 column and column_full judge the reads of their clean column only, since a short upsets the reads of
-its own column, and the shorted columns only for their fail maps. Now
-each column is its own ngspice run (benches/columns.py, a command bench, with the deck
-benches/column_run.sp): the clean column runs the whole walk, and each shorted column starts in the
-junction states that the clean one writes and runs the self-test alone, after the same 100 ns of idle
-and in the same range. The three runs go side by side, and each has its own sequencer on its own pins
-(Design failures, One Icarus simulation a run). Three columns in one deck shared one matrix, every
-time point and every breakpoint, so the runs together cost about half as much: column at tt took
-83 s of CPU for its three runs against 167 s for the three-column deck, and column_full at tt 529 s
-(clean 326 s, each shorted run about 155 s, with twelve runs sharing the 8 cores) against 1106 s (wall time 328 s
-against 1195 s), each with a right fail map in every column. Peak stays one deck of three columns,
-because it judges every junction in every column in every read, and one column alone took 3595 time
-points at tt against 3640 for the three, which would save nothing.
+its own column, and the shorted columns only for their fail maps. Each column is now its own ngspice
+run (benches/columns.py, a command bench, with the deck benches/column_run.sp). The clean column runs
+the whole walk. Each shorted column starts in the junction states that the clean one writes, with RANGE
+and DIN where the clean column's self-test finds them, and runs the self-test alone after 100 ns of
+idle from power-up. The three runs go side by side, and each has its own sequencer on its own pins
+(Design failures, One Icarus simulation a run). Three columns in one deck shared one matrix and every
+time point, and the shorted ones ran the writes and reads too. At tt column took 83 s of CPU for its
+three runs, against 146 s for the paced three-column deck and 167 s for the one with breakpoints, and
+column_full 529 s (clean 326 s, each shorted run about 155 s) against 1106 s for the three-column deck
+with breakpoints, with a wall time of 328 against 1195 s. Each column's fail map was right. These
+are `signoff sim` runs on copies of the tree with up to twelve runs sharing the 8 cores. peak stays
+one deck of three columns, because it judges every junction in every column in every read, and one
+column alone took 3595 time points at tt against 3640 for the three, which would save nothing.
 
 mc_test and conveyor_loop change the defect resistor and the pin sources with `alter` between runs.
 `alterparam` with `reset` expanded the whole deck again each time: the figures are the same, and the
@@ -116,8 +117,8 @@ with the sign-off set-up and `rusage`): 19.4 s in all, of which the operating po
 (441 iterations) and the transient 17.2 s, 1884 accepted and 240 rejected time points at 3.2
 iterations each. Loading the matrix, which evaluates the PSP transistor model, took 89 % of it. The
 breakpoints over the two low-power strobe windows cost a quarter: without them the same sample took
-15.0 s (1044 points), and with every third of them 16.9 s. They stay, because mc_read stopped at
-ss_cold without them.
+15.0 s (1044 points), and with every third of them 16.9 s. They were kept then, because mc_read
+stopped at ss_cold without them, and the pacer has since replaced them.
 
 The figures below are the run times of the CI run on a clean clone of revision a8688e9, on this
 machine's 8 cores with every core busy: the time from each run's deck or command to its log in its

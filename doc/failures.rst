@@ -204,8 +204,10 @@ the low-power range as AP at ff_hot (sample 6) with SN 467 mV below VSN at the s
 crossing the output latch once even changed state between two points with both its inputs low.
 Every walk with a fast read now carries a source whose breakpoints lie 0.2 ns apart over each fast
 read's strobe window (3.5 to 8.5 ns after WLEN, around the strobe times seen at every corner and
-crossing). The low-power window (15 to 35 ns) gets the same only in peak, because over 20 ns the
-breakpoints cost a lot: with them mc_read took about half as long again. The decks at reltol 1e-4
+crossing). The low-power window (15 to 35 ns) got the same only in peak, because over 20 ns the
+breakpoints cost a lot: with them mc_read took about half as long again. (The column decks and
+mc_read got them later for a solver stop, and a pacer has since replaced them in every deck, Deck
+run times.) The decks at reltol 1e-4
 instead step at most 1 ns, and mc_read's limit was lowered from 2 ns: its sample 6 at ff_hot then
 reads right at 1 ns, 0.5 ns and 0.25 ns, and wrong at 2 ns (hand runs of the CI deck). peak read every
 cell right at every corner with its breakpoints, and mc_read every cell at ff_hot (`signoff sim`,

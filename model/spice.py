@@ -85,6 +85,19 @@ def figure(figures, name, source):
         raise ModelError(f"{source}: no figure {name}") from None
 
 
+def run_environment(folder):
+    """Environment for an ngspice run in FOLDER. A hand run, outside signoff, gets the kit's init with
+    one thread, as signoff gives every run. PDK is set here because a shell may name another kit."""
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        environment["PDK"] = "ihp-sg13g2"
+        init = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise ModelError(f"{init}: no ngspice init")
+        (pathlib.Path(folder) / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    return environment
+
+
 class Runner:
     """Runs decks one after the other in their own folders under the run folder, at one corner."""
 
@@ -104,15 +117,7 @@ class Runner:
         folder = self.folder / (tag or name)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(assemble(deck, self.header, self.netlist, f"{name} at {self.corner}", params))
-        environment = dict(os.environ)
-        if "SPICE_USERINIT_DIR" not in environment:
-            # Hand runs get the kit's init with one thread, as signoff gives every run. PDK is set
-            # here because a shell may name another kit.
-            environment["PDK"] = "ihp-sg13g2"
-            init = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-            if not init.is_file():
-                raise ModelError(f"{init}: no ngspice init")
-            (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+        environment = run_environment(folder)
         try:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                   capture_output=True, text=True, timeout=timeout)

@@ -17,7 +17,7 @@ VDD = 1.2
 # Stands in for ngspice: copies the waveforms and the sequencer report that the test prepared for
 # the run named by its folder, or fails as FAKE_FAIL says.
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import os, pathlib, shutil, sys
+import os, pathlib, shutil, sys, time
 run = pathlib.Path.cwd().name
 fail = os.environ.get("FAKE_FAIL", "")
 if fail == "exit:" + run:
@@ -30,6 +30,9 @@ for name in ("wave.txt", "sequencer.txt"):
     if (source / name).exists():
         shutil.copy(source / name, name)
 print("ngspice stand-in", run)
+# ends a little later than it could, to show that the bench waits for it
+time.sleep(0.3)
+pathlib.Path("ended").write_text(run)
 """
 
 
@@ -48,6 +51,10 @@ def test_deck_takes_the_walk_its_parameters_and_the_corner():
     control = lines.index(".control")
     assert lines[control - 2:control] == [".param rsup=200k", f".param tstop={spec['walk']['end_ns'] + 1.0:.1f}n"]
     assert lines.index(".param rsup=1e12 rgnd=1e12") < control - 2
+    # the walk's junction states come after the deck's defaults, so they win
+    walk = lines.index(f".include {ROOT / 'benches' / 'stim' / 'column_short.inc'}")
+    assert lines.index(".param rsup=1e12 rgnd=1e12") < walk
+    assert max(index for index, line in enumerate(lines) if line.startswith(".param ap0=0")) < walk
     assert all(line.split()[1].startswith("/") for line in lines if line.startswith(".include"))
 
 
@@ -112,6 +119,7 @@ def test_three_runs_judged_together(tmp_path, monkeypatch, capsys):
         folder = tmp_path / "run" / run
         assert (folder / "run.sp").is_file() and (folder / "seq.vvp").is_file()
         assert f"ngspice stand-in {run}" in (folder / "run.log").read_text()
+        assert (folder / "ended").read_text() == run
 
 
 def test_wrong_bits_add_up_over_the_runs(tmp_path, monkeypatch, capsys):
@@ -131,9 +139,9 @@ def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch, capsys, fail):
     monkeypatch.setenv("FAKE_FAIL", fail)
     assert columns.main(["column"]) == 1
     assert "errors =" not in capsys.readouterr().out
-    # every run was waited for and left its log
+    # every run that did not fail at once ran to its end before the bench returned
     for run in ("clean", "sup", "gnd"):
-        assert (tmp_path / "run" / run / "run.log").is_file()
+        assert (tmp_path / "run" / run / "ended").is_file() == (fail.split(":")[1] != run)
 
 
 def test_a_run_without_waveforms_fails(tmp_path, monkeypatch, capsys):
@@ -155,3 +163,39 @@ def test_unknown_walk_fails(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch)
     assert columns.main(["nowalk"]) == 1
     assert columns.main([]) == 2
+
+
+def test_coarse_step_in_a_paced_window_fails_the_bench(tmp_path, monkeypatch, capsys):
+    # a 0.6 ns step inside the clean column's first low-power strobe window
+    fake_signoff(tmp_path, monkeypatch)
+    prepare(tmp_path)
+    wave = tmp_path / "fake" / "clean" / "wave.txt"
+    start, _ = next(check["paced_ns"] for check in column_runs()["clean"]["walk"]["checks"] if "paced_ns" in check)
+    lines = wave.read_text().splitlines()
+    drop = {f"{(start + 1.0 + k / 10) * 1e-9:.6e}" for k in range(1, 6)}
+    wave.write_text("\n".join(line for line in lines if line.split()[0] not in drop) + "\n")
+    assert columns.main(["column"]) == 1
+    assert "solver step of 0.600 ns" in capsys.readouterr().err
+
+
+def test_a_run_ending_before_its_walk_fails(tmp_path, monkeypatch, capsys):
+    # the ground short's run stops 20 ns early, after its sequencer has reported
+    fake_signoff(tmp_path, monkeypatch)
+    prepare(tmp_path)
+    wave = tmp_path / "fake" / "gnd" / "wave.txt"
+    lines = wave.read_text().splitlines()
+    wave.write_text("\n".join(lines[:-200]) + "\n")
+    assert columns.main(["column"]) == 1
+    assert "before the walk" in capsys.readouterr().err
+
+
+def test_stale_results_in_a_run_folder_are_not_taken(tmp_path, monkeypatch, capsys):
+    # a first bench run leaves its results, a second one whose ngspice writes nothing must fail
+    fake_signoff(tmp_path, monkeypatch)
+    prepare(tmp_path)
+    assert columns.main(["column"]) == 0
+    for name in ("wave.txt", "sequencer.txt"):
+        (tmp_path / "fake" / "sup" / name).unlink()
+    capsys.readouterr()
+    assert columns.main(["column"]) == 1
+    assert "no waveform file" in capsys.readouterr().err

@@ -308,14 +308,16 @@ def test_swapped_tests_miss_every_bit(tmp_path):
 
 
 def test_walk_of_another_length_counts_once(tmp_path):
-    report(tmp_path, done_ns="2400.1")
-    figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
-    assert figures["errors"] == 1 and "done at 2400.1" in problems[0]
+    # a clock late and a clock early both count
+    for done in ("2400.1", "2380.1"):
+        report(tmp_path, done_ns=done)
+        figures, _, _, problems = measure.judge(self_test_walk(), tmp_path)
+        assert figures["errors"] == 1 and f"done at {done}" in problems[0]
 
 
 @pytest.mark.parametrize("changes", [
     {"map": "0000fxff"}, {"map": "000ffff"}, {"map": None}, {"map": "0000ffff 0000ffff"}, {"rows": "3 2"},
-    {"done_ns": "late"}, {"done_ns": None}, {"pins_differ": "0"},
+    {"rows": None}, {"done_ns": "late"}, {"done_ns": None}, {"done_ns": "2390.1 junk"}, {"pins_differ": "0"},
 ])
 def test_broken_sequencer_report_fails(tmp_path, changes):
     report(tmp_path, **changes)
@@ -343,9 +345,8 @@ def write_times(path, times_ns):
 
 
 def test_paced_step_known_answer(tmp_path):
-    # 0.2 ns steps over the span, with one of 0.25 ns at 30 ns; the 2 ns steps before the span
-    # and the one that straddles its start count only inside it
-    times = [0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 19.9, 20.0]
+    # 0.2 ns steps over the span, with one of 0.25 ns at 30 ns, after 2 ns steps outside it
+    times = [0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
     t = 20.0
     while t < 45.0:
         t = round(t + (0.25 if abs(t - 30.0) < 1e-6 else 0.2), 6)
@@ -353,6 +354,17 @@ def test_paced_step_known_answer(tmp_path):
     write_times(tmp_path / "wave.txt", times)
     step, where = measure.paced_step(paced_walk(), tmp_path)
     assert step == pytest.approx(0.25, abs=1e-6) and "30.000" in where
+
+
+@pytest.mark.parametrize("before, after, inside", [(19.0, 20.1, 0.1), (19.5, 20.5, 0.5)])
+def test_step_across_the_span_start_counts_inside_it(tmp_path, before, after, inside):
+    times = [0.0, 10.0, before, after] + [round(after + 0.1 * k, 6) for k in range(1, 250)]
+    write_times(tmp_path / "wave.txt", times)
+    if inside <= 0.3:
+        assert measure.paced_step(paced_walk(), tmp_path)[0] == pytest.approx(0.1, abs=1e-6)
+    else:
+        with pytest.raises(measure.MeasureError, match="0.500"):
+            measure.paced_step(paced_walk(), tmp_path)
 
 
 def test_paced_step_over_the_bound_fails(tmp_path):
@@ -401,3 +413,25 @@ def test_paced_span_outside_the_run_fails(tmp_path):
 
 def test_unpaced_walk_has_no_step(tmp_path):
     assert measure.paced_step({"columns": {}, "checks": [read_check(10.0, 20.0, 0)]}, tmp_path) is None
+
+
+def test_reversed_paced_span_fails(tmp_path):
+    write_times(tmp_path / "wave.txt", [0.0, 10.0, 50.0])
+    with pytest.raises(measure.MeasureError, match="reversed"):
+        measure.paced_step(paced_walk(spans=((40.0, 20.0),)), tmp_path)
+
+
+def test_paced_walk_without_spans_fails(tmp_path):
+    walk = paced_walk()
+    del walk["checks"][0]["paced_ns"]
+    with pytest.raises(measure.MeasureError, match="none of its checks"):
+        measure.paced_step(walk, tmp_path)
+
+
+def test_judge_fails_a_coarse_paced_span(tmp_path):
+    # the read itself is right, but the solver stepped 0.6 ns over its strobe window
+    times = sorted({round(0.1 * k, 6) for k in range(601)} - {round(25.0 + 0.1 * k, 6) for k in range(1, 6)})
+    lines = [" time v(vdd) v(wlen) v(q)"] + [f" {t * 1e-9:.6e} {VDD} 0 0" for t in times]
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="0.600"):
+        measure.judge(paced_walk(), tmp_path)

@@ -80,7 +80,8 @@ def test_shorted_runs_start_as_the_clean_column_ends_its_writes(name, rows, shor
     assert "rdefect" not in clean.spice() and ".param ap" not in clean.spice()
     # the same rows, the same range as the clean column's self-test, no read or write before it
     assert (short.self_test["first_row"], short.self_test["rows"]) == rows
-    assert level(short, "range", short.self_test["start_ns"]) == level(clean, "range", clean.self_test["start_ns"])
+    for pin in ("range", "din"):
+        assert level(short, pin, short.self_test["start_ns"]) == level(clean, pin, clean.self_test["start_ns"]), pin
     assert not operations(short)[:1] or operations(short)[0][0] > short.self_test["start_ns"]
     assert not short.checks
 
