@@ -17,6 +17,7 @@ HIGH_NS = {"read_fast": 12.0, "read_lp": 42.0, "write": 20.0, "test": 45.0}
 STROBE_NS = 40.0   # WLEN to STB in test
 HOLD_NS = 1.0      # pins held after WLEN falls
 GRID_NS = 0.2      # solver breakpoints over each fast read's strobe window
+TEST_GRID_POINTS = 8   # breakpoints over the first 1.4 ns after a test's strobe, where the latch regenerates
 STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5-6.6 and 18-29 ns seen
 PACE_MAX_STEP_NS = 0.3   # largest solver step that a paced strobe window may hold
 
@@ -165,12 +166,12 @@ class Walk:
         return self.t + GAP_NS
 
     def grid_ns(self):
-        """Breakpoint times over each fast read's strobe window, and over the first 3 ns after each test
-        strobe if grid_tests."""
+        """Breakpoint times over each fast read's strobe window, and over the first 1.4 ns after each
+        test strobe if grid_tests."""
         times = set()
         if self.grid_tests:
             for strobe in {check["strobe_ns"] for check in self.checks if check["strobe_ns"] is not None}:
-                times.update(round(strobe + step * GRID_NS, 3) for step in range(16))
+                times.update(round(strobe + step * GRID_NS, 3) for step in range(TEST_GRID_POINTS))
         for rise in {check["rise_ns"] for check in self.checks if check["kind"] == "read_fast"}:
             start, stop = STROBE_NS_AFTER["read_fast"]
             steps = round((stop - start) / GRID_NS)

@@ -217,14 +217,14 @@ def test_grid_covers_every_fast_read_strobe_and_nothing_else(name):
         inside = [t for t in grid if rise + start - 1e-9 <= t <= rise + stop + 1e-9]
         assert inside[0] == pytest.approx(rise + start) and inside[-1] == pytest.approx(rise + stop)
         assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
-    # none inside a low-power read, and inside a test only over the 3 ns after its strobe where asked
+    # none inside a low-power read, and inside a test only over the 1.4 ns after its strobe where asked
     for check in walk.checks:
         inside = [t for t in grid if check["rise_ns"] < t < check["sample_ns"]]
         if check["kind"] == "read_lp" or (check["kind"].startswith("test") and not walk.grid_tests):
             assert not inside, check["label"]
         elif check["kind"].startswith("test"):
             assert inside[0] == pytest.approx(check["strobe_ns"])
-            assert inside[-1] == pytest.approx(check["strobe_ns"] + 3.0)
+            assert inside[-1] == pytest.approx(check["strobe_ns"] + 1.4)
             assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
 
 
