@@ -11,25 +11,31 @@ mc_test integrate with trap, the others with gear.
 The sense latch's strobe comes from inside the column, so no source gives the solver a breakpoint
 there, and a step of 1 to 2 ns across it once left the latch on either side (Design failures, Reads
 decided between two time points). Every walk with a fast read therefore carries breakpoints 0.2 ns
-apart over each fast strobe window, and mc_test over the 3 ns after each test strobe, where its latch
-regenerates (Design failures, Solver stopped at a test strobe at sf). The low-power windows are 20 ns
-long, and column, mc_read and column_full stopped with "timestep too small" there without a fine step
-(column and mc_read at ss_cold, column_full at tt). Breakpoints 0.2 ns apart held them, but each costs
-about four time points, because the solver restarts at a tenth of its step after a breakpoint: they
-took a quarter of an mc_read sample, and the low-power reads held about a third of the time points
-of peak and column_full. peak, column, column_full and mc_read now pace those windows instead: two 1 pF capacitors on sources in quadrature, switched on over each window (benches/stimulus.py),
-give the solver a truncation error that holds its step near 0.2 ns there without a breakpoint and
-without any current into the column. At trap and reltol 1e-4 a pacer at 250 MHz gave steps of
-0.18 ns on average and 0.24 ns at most, and at gear and reltol 1e-3 one at 450 MHz gave 0.18 and
-0.21 ns (a scratch deck of the pacer and an RC, 0.2 ns edges, TMAX 1 ns). Each deck sets its pacer's
-frequency (pace_mhz) with its parameters, and measure.py fails a run whose step over a paced window
-exceeds 0.3 ns, so a change of method or reltol cannot leave the windows coarse unseen; the largest
-step found in column at tt was 0.256 ns. With the same set-up and machine load, side by side at tt
-(`signoff sim` on copies of the tree before and after): two mc_read samples 45.6 against 37.8 s,
-column 167 against 146 s and peak 154 against 145 s, with the same figures (peak_current 24.01 uA,
-mc_read's SN splits 204.6 to 239.8 mV). Paced, mc_read's 50 samples read right with a worst SN split
-of 105 mV at ss_cold, as with the breakpoints, and peak gave the same peak currents at all five
-corners (23.56 to 24.02 uA).
+apart over each fast strobe window, and mc_test over the first 1.4 ns after each test strobe, where
+its latch regenerates (Design failures, Solver stopped at a test strobe at sf). That span was 3 ns
+until all fifty mc_test samples gave the same errors and margins with 1.4 ns in 1332 against 1621 s
+of CPU (`signoff sim` of the whole bench on two copies of the tree, one after the other).
+
+The low-power strobe windows are 20 ns long, and column, mc_read and column_full stopped with
+"timestep too small" there when the solver stepped up to 1 ns (column and mc_read at ss_cold,
+column_full at tt). Breakpoints 0.2 ns apart held them, but each costs about four time points,
+because the solver restarts at a tenth of its step after a breakpoint. They took a quarter of an
+mc_read sample, and the low-power reads held about a third of the time points of peak and
+column_full. peak, column, column_full and mc_read now pace those windows instead. Two 1 pF
+capacitors on sources in quadrature, switched on over each window (benches/stimulus.py), give the
+solver a truncation error that holds its step near 0.2 ns there, without a breakpoint and without any
+current into the column. In a scratch deck of the pacer and an RC (0.2 ns edges, TMAX 1 ns) a pacer
+at 250 MHz gave steps of 0.18 ns on average and 0.24 ns at most with trap at reltol 1e-4, and one at
+450 MHz 0.18 and 0.21 ns with gear at reltol 1e-3. Each deck sets its pacer's frequency (pace_mhz)
+with its other parameters, and measure.py fails a run whose step over a paced window exceeds 0.3 ns,
+so that a change of method or reltol cannot leave the windows coarse unnoticed. The largest step
+found in column at tt was 0.256 ns.
+
+Side by side at tt, with the same machine load, two mc_read samples took 37.8 against 45.6 s with
+the pacer, column 146 against 167 s and peak 145 against 154 s, with the same figures (peak_current
+24.01 uA, SN splits of 204.6 to 239.8 mV). Paced, mc_read's fifty samples read right with a worst SN
+split of 105 mV at ss_cold, as with the breakpoints, and peak gave the same peak currents at all five
+corners (23.56 to 24.02 uA). These are `signoff sim` runs on copies of the tree before and after.
 
 Column runs
 -----------
@@ -37,17 +43,22 @@ Column runs
 column and column_full judge the reads of their clean column only, since a short upsets the reads of
 its own column, and the shorted columns only for their fail maps. Each column is now its own ngspice
 run (benches/columns.py, a command bench, with the deck benches/column_run.sp). The clean column runs
-the whole walk. Each shorted column starts in the junction states that the clean one writes, with RANGE
-and DIN where the clean column's self-test finds them, and runs the self-test alone after 100 ns of
-idle from power-up. The three runs go side by side, and each has its own sequencer on its own pins
-(Design failures, One Icarus simulation a run). Three columns in one deck shared one matrix and every
-time point, and the shorted ones ran the writes and reads too. At tt column took 83 s of CPU for its
-three runs, against 146 s for the paced three-column deck and 167 s for the one with breakpoints, and
-column_full 529 s (clean 326 s, each shorted run about 155 s) against 1106 s for the three-column deck
-with breakpoints, with a wall time of 328 against 1195 s. Each column's fail map was right. These
-are `signoff sim` runs on copies of the tree with up to twelve runs sharing the 8 cores. peak stays
-one deck of three columns, because it judges every junction in every column in every read, and one
-column alone took 3595 time points at tt against 3640 for the three, which would save nothing.
+the whole walk. Each shorted column starts in the junction states that the clean one writes, with
+RANGE and DIN where the clean column's self-test finds them, and runs the self-test alone after 100 ns
+of idle from power-up. The three runs go side by side, and each has its own sequencer on its own pins
+(Design failures, One Icarus simulation a run). In one deck the three columns shared one matrix and
+every time point, and the shorted ones ran the writes and reads too.
+
+At tt, column took 83 s of CPU for its three runs, against 146 s for the paced three-column deck and
+167 s for the one with breakpoints. column_full took 529 s (clean 326 s, each shorted run about
+155 s) against 1106 s for the three-column deck with breakpoints, and 328 against 1195 s of wall
+time. Each column's fail map was right. These are `signoff sim` runs on copies of the tree with up to
+twelve runs sharing the 8 cores. peak stays one deck of three columns, because it judges every
+junction in every column in every read, and one column alone took 3595 time points at tt against 3640
+for the three, which would save nothing.
+
+Solver settings
+---------------
 
 mc_test and conveyor_loop change the defect resistor and the pin sources with `alter` between runs.
 `alterparam` with `reset` expanded the whole deck again each time: the figures are the same, and the
@@ -62,12 +73,150 @@ and is set by the walk's first operation. An mc_test sample at tt went from 26.9
 conveyor_loop at ss_cold from 42.4 to 27.0 s with the same figures (hand runs of the CI decks). Other
 values were erratic: itl2=6 needed 8298 iterations.
 
+Bench order and machine speed
+-----------------------------
+
 signoff starts the benches in the order of the locked rows that name them, not in the order
 signoff/glacol.toml lists them (the start times of the run folders were the same in CI runs before
-and after the list was put longest run first). column_full, the longest single run, therefore starts
-about 600 s in and ends the run alone, which is listed in signoff/pending (bench_order).
+and after the list was put longest run first). column_full starts after mc_test, 507 to 614 s into
+the run in the three CI runs on the column runs, and its clean run ends the run 80 to 117 s after
+the last other bench, which signoff/pending lists (bench_order). Before the column runs, column_full
+ran alone for several hundred seconds at the end.
 
-Tried and not kept, all as `signoff sim` or hand runs:
+This machine is a virtual one, and the same work takes a different CPU time from one hour to the
+next. The model bench, whose decks did not change, took 90 s of CPU over its five corners in the CI
+run on d13d450, and 120, 131 and 133 s in the runs on fc45536, 4c77957 and c687ae2, and the flow's
+detailed routing 70, 84, 93 and 113 s. The same mc_read sample alone took 24.1 s at one time and
+22.7 s half an hour later, and eight copies at once took 12 % longer each than one alone. The CPU
+minutes that .ci/run prints therefore move by half again for the same decks.
+
+CI run times
+------------
+
+The table gives the run times of the CI run on a clean clone of revision c687ae2, on this machine's
+8 cores with every core busy. For a deck it is the time from the deck to its log in its run folder,
+and for the command benches column, column_full and model the CPU time that they print (cpu_s), with
+their wall time in parentheses. ngspice and the flow run one thread each, but column and
+column_full run three ngspice processes at once, so while they run there are more processes than
+cores and a deck's time from start to log grows beyond its CPU time. mc_read and mc_test have no tt
+run of their own, only samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Simulated time
+     - TMAX
+     - reltol
+     - tt run
+     - All runs
+   * - mc_test (four runs a sample)
+     - 0.30 + 0.16 + 2 x 0.09 us
+     - 2 ns
+     - 1e-3
+     -
+     - 50 runs, 1706 s
+   * - mc_read
+     - 0.20 us
+     - 1 ns
+     - 1e-4
+     -
+     - 50 runs, 1458 s
+   * - peak (three columns)
+     - 1.71 us
+     - 1 ns
+     - 1e-3
+     - 241 s
+     - 5 runs, 1168 s
+   * - column_full (three runs, sequencer)
+     - 3.91 + 2 x 2.41 us
+     - 1 ns
+     - 1e-4
+     - 888 s (543 s)
+     - 1 corner, 888 s
+   * - column (three runs, sequencer)
+     - 0.67 + 2 x 0.45 us
+     - 1 ns
+     - 1e-4
+     - 162 s (157 s)
+     - 5 corners, 815 s (745 s)
+   * - read_lp (1.2 V and 0.9 V)
+     - 2 x 1.28 us
+     - 1 ns
+     - 1e-4
+     - 37 s
+     - 10 runs, 559 s
+   * - powerup
+     - 2.43 us
+     - 1 ns
+     - 1e-4
+     - 70 s
+     - 5 runs, 335 s
+   * - conveyor_loop
+     - .ac, four operating points
+     - none
+     - 1e-4
+     - 63 s
+     - 5 runs, 266 s
+   * - read_fast
+     - 1.16 us
+     - 1 ns
+     - 1e-4
+     - 39 s
+     - 5 runs, 209 s
+   * - flow (OpenROAD, one thread)
+     - synthesis to routing, two timing sessions
+     -
+     -
+     -
+     - 1 run, 176 s
+   * - model (seven block decks)
+     - .op, .dc and .noise
+     - none
+     - 1e-4
+     - 29 s (38 s)
+     - 5 runs, 133 s (153 s)
+   * - write
+     - 0.12 us
+     - 0.5 ns
+     - 1e-3
+     - 10 s
+     - 5 runs, 55 s
+   * - clamp_loop
+     - .ac, two ranges
+     - none
+     - 1e-4
+     - 9 s
+     - 5 runs, 43 s
+   * - supply
+     - 3.6 us
+     - 5 ns
+     - 1e-3
+     - 21 s
+     - 1 run, 21 s
+   * - sequencer (Icarus bench and reset test)
+     -
+     -
+     -
+     -
+     - 1 run, under 1 s
+
+The whole CI took 1297 s of wall time and 130.6 CPU minutes on c687ae2, as .ci/run printed them. The
+same decks but mc_test's longer span of breakpoints took 1040 s and 107.3 CPU minutes on fc45536 and
+1118 s and 113.9 CPU minutes on 4c77957. Every run gave the same 225 figures as the run on d13d450 of
+the decks before the column runs and the pacer, ended SIGNOFF PASS for both configurations and caught
+every planted fault. That run took 1583 s and 97.0 CPU minutes, on a faster hour of this machine: the
+model bench took 90 s of CPU there against 120, 131 and 133 s in the three runs here, and the flow's
+detailed routing 70 s against 84, 93 and 113 s, so the same work cost 1.3 to 1.6 times as much CPU
+time here. column_full took 1102 s there against 718, 773 and 888 s of CPU here, and column 820 s
+against 670, 730 and 815 s. The wall time is within the aim of 30 minutes, but the 100 CPU minutes are
+exceeded in all three runs, which signoff/pending lists (ci_budget). On a machine with two cores the
+whole CI would take about 65 minutes at this machine's speed in the last run.
+
+Tried and not kept
+------------------
+
+All as `signoff sim` or hand runs:
 
 - the defect runs of mc_test merged into one transient with the defects switched in while idle:
   the Test 1 and Test 2 margins moved by 8 to 45 mV and kept moving with the settling time, so the
@@ -90,7 +239,8 @@ Tried and not kept, all as `signoff sim` or hand runs:
 - bypass, gminfactor 3 to 100, gmin 1e-10 and 1e-9, and plain Newton first (itl1 100): no saving, or
   thousands more iterations;
 - fewer parallel runs: eight copies of an mc_read sample at once took 22.5 s each against 25.4 s with
-  four and 26.1 s alone, so signoff's -j would not cut the CPU time;
+  four and 26.1 s alone, and a later trial 26.9 s each for eight and 27.9 s for twelve against 24.1 s
+  alone, so fewer runs at once would save a tenth at most and lengthen the wall time;
 - mc_test's breakpoints after each test strobe 0.5 ns apart instead of 0.2 ns (seven in place of
   sixteen): sample 10 at sf stopped with "timestep too small" at 284 ns, and the other 49 samples took
   35 s each on a loaded machine, no clear saving (`signoff sim signoff/glacol.toml mc_test` on a copy of
@@ -110,9 +260,17 @@ Tried and not kept, all as `signoff sim` or hand runs:
   is stepped coarsely: 153 against about 145 s at tt, because the idle points converge in few
   iterations and cost little;
 - plain Newton first for mc_test's four operating points (no noopiter, itl1 100): every operating
-  point failed plain Newton and fell back to gmin stepping, 7603 against 7201 iterations a sample.
+  point failed plain Newton and fell back to gmin stepping, 7603 against 7201 iterations a sample;
+- fixed gmin steps (gminsteps 5 and 10) for the same operating points: gmin and source stepping both
+  failed, and source stepping alone (gminsteps 0, srcsteps 10) took 4714 against 2988 iterations up
+  to the end of the first transient;
+- itl4 5 and 6 in place of 10 for mc_test: the same 5354 transient iterations, so no time point
+  reached the limit.
 
-Where the time goes, from one mc_read sample at tt (the CI run's deck on 34be270, run again by hand
+Where the time goes
+-------------------
+
+From one mc_read sample at tt (the CI run's deck on 34be270, run again by hand
 with the sign-off set-up and `rusage`): 19.4 s in all, of which the operating point took about 1 s
 (441 iterations) and the transient 17.2 s, 1884 accepted and 240 rejected time points at 3.2
 iterations each. Loading the matrix, which evaluates the PSP transistor model, took 89 % of it. The
@@ -120,125 +278,3 @@ breakpoints over the two low-power strobe windows cost a quarter: without them t
 15.0 s (1044 points), and with every third of them 16.9 s. They were kept then, because mc_read
 stopped at ss_cold without them, and the pacer has since replaced them.
 
-The figures below are the run times of the CI run on a clean clone of revision a8688e9, on this
-machine's 8 cores with every core busy: the time from each run's deck or command to its log in its
-run folder, which is close to its CPU time, as ngspice and the flow run one thread. mc_read and
-mc_test have no tt run of their own, only samples. Per-run times differ by up to 30 % between CI runs
-of the same decks here (peak 213 and 280 s at tt), and this machine takes about 1.7 times as long a
-run as the one of the CI run on 8e301db.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Simulated time
-     - TMAX
-     - reltol
-     - tt run
-     - All runs
-   * - mc_test (four runs a sample)
-     - 0.30 + 0.16 + 2 x 0.09 us
-     - 2 ns
-     - 1e-3
-     -
-     - 50 runs, 1785 s
-   * - mc_read
-     - 0.20 us
-     - 1 ns
-     - 1e-4
-     -
-     - 50 runs, 1527 s
-   * - column_full (three columns, sequencer)
-     - 3.91 us
-     - 1 ns
-     - 1e-4
-     - 1446 s
-     - 1 run, 1446 s
-   * - column (three columns, sequencer)
-     - 0.68 us
-     - 1 ns
-     - 1e-4
-     - 265 s
-     - 5 runs, 1315 s
-   * - peak (three columns)
-     - 1.71 us
-     - 1 ns
-     - 1e-3
-     - 257 s
-     - 5 runs, 1270 s
-   * - read_lp (1.2 V and 0.9 V)
-     - 2 x 1.28 us
-     - 1 ns
-     - 1e-4
-     - 36 s
-     - 10 runs, 348 s
-   * - powerup
-     - 2.43 us
-     - 1 ns
-     - 1e-4
-     - 57 s
-     - 5 runs, 279 s
-   * - conveyor_loop
-     - .ac, four operating points
-     - none
-     - 1e-4
-     - 30 s
-     - 5 runs, 176 s
-   * - read_fast
-     - 1.16 us
-     - 1 ns
-     - 1e-4
-     - 33 s
-     - 5 runs, 171 s
-   * - flow (OpenROAD, one thread)
-     - synthesis to routing, two timing sessions
-     -
-     -
-     -
-     - 1 run, 144 s
-   * - model (seven block decks)
-     - .op, .dc and .noise
-     - none
-     - 1e-4
-     - 26 s
-     - 5 runs, 117 s
-   * - write
-     - 0.12 us
-     - 0.5 ns
-     - 1e-3
-     - 9 s
-     - 5 runs, 51 s
-   * - supply
-     - 3.6 us
-     - 5 ns
-     - 1e-3
-     - 16 s
-     - 1 run, 16 s
-   * - clamp_loop
-     - .ac, two ranges
-     - none
-     - 1e-4
-     - 3 s
-     - 5 runs, 12 s
-   * - sequencer (Icarus bench and reset test)
-     -
-     -
-     -
-     -
-     - 1 run, under 1 s
-
-The runs add up to 144.3 minutes. The whole CI took 2189 s of wall time and 147.1 CPU minutes, as
-.ci/run printed them, against 137.7 minutes for revision 3cf0ff7 and 100.3 for aff5e7e on this
-machine. The next CI run, on revision 34be270 with the same decks, gave the same values in 1807 s and
-123.3 CPU minutes, its runs adding up to 121.2 minutes (mc_read 1503 s, mc_test 1278, column_full
-1189, column 1092, peak 993, flow 134), and the run on d13d450 the same values in 1583 s and 97.0
-CPU minutes, its runs adding up to 93.2 minutes (column_full 1102 s, mc_read 989, mc_test 988,
-column 820, peak 795, flow 113), which shows how far run times move between runs here. column_full
-started 390 s into that run. The budget of 100 CPU minutes and the aim of 30 minutes of wall time are missed, which
-signoff/pending lists (ci_budget). The sequencer made column 50 % and column_full 33 % longer than
-their pulse-source walks in the run on 3cf0ff7: each test takes seven clocks (70 ns) against 56 ns,
-the OP changes wait three clocks, and every clock edge is a solver breakpoint, so the walk's clock
-runs only over the reset and the self-test. column_full also carries the low-power strobe breakpoints
-now. The flow took 144 s. column_full started 633 s into the
-run and ended it alone 1446 s later (signoff/pending, bench_order). On a machine with two cores the
-whole CI would take about 75 minutes.

@@ -395,3 +395,56 @@ Icarus benches of the reviewer's own. No column deck or flow was run for it.
      - documents only
      - The datasheet gives the sequencer's own timing
      - seq_bench (the walk's length to the clock)
+
+Review of the column runs and the pacer
+---------------------------------------
+
+The column runner, its deck, the walks, the measurement and their unit tests were read against the
+change that made each column its own run and paced the low-power strobe windows, with the unit tests
+run once. No simulation was run for it. Every finding below was mended in revision 4c77957,
+except the duplicate reading of each waveform file, which costs under a second a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1 a reversed paced span passed
+     - A check whose paced span ran backwards had no step to judge, and a paced walk whose checks
+       carried no span was not judged at all
+     - a coarse window passed unseen if the walk were built wrong
+     - Both fail the run
+     - unit tests of measure.py
+   * - C2 nothing held the walk's junction states after the deck's defaults
+     - A shorted run starting all P would still flag every row, so its fail map could not show it
+     - a silent change of the test's conditions
+     - A unit test holds the walk's include after the deck's parameter defaults (the last .param of
+       a name wins in ngspice)
+     - unit tests of columns.py
+   * - C3 the step check and the run's length were not tested through the bench
+     - Removing the paced check from judge, or a shorted run that stopped after its sequencer
+       reported, left every test passing
+     - a wrong pass
+     - Tests of judge and of the runner with a coarse window, a short waveform file and stale results
+       in a run folder
+     - unit tests of measure.py and columns.py
+   * - C4 the sequencer report took trailing text and an early done
+     - done_ns with trailing text was read, and only a late walk was tested
+     - a garbled report read as good
+     - Each line must hold exactly its fields, and a walk a clock early counts as wrong
+     - unit tests of measure.py
+   * - C5 runs outlived a failed start
+     - A run that could not start (no sequencer, no init) left the others running for up to an hour
+       each, one after the other
+     - CI time only
+     - One deadline for the three runs, and a failed start stops the others
+     - unit tests of columns.py
+   * - C6 DIN differed from the clean column's
+     - The shorted walks kept DIN low, where the clean column tests with DIN high after its writes.
+       ctrl gates DIN off in test, so the answers are the same
+     - conditions only
+     - The shorted walks set DIN high
+     - unit test of the walks (RANGE and DIN at the start of each self-test)

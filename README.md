@@ -50,18 +50,18 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision a8688e9
+Every figure below comes from the sign-off run that CI made on a clean clone of revision c687ae2
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
-margin to the limit. Both configurations ended SIGNOFF PASS. The run took 2189 s and 147.1 CPU
-minutes on 8 cores. The CI run on revision 34be270, which changes only documents, the datasheet
-table's generator and a comment after it, gave the same values, the same verdicts and every fault
-caught in 1807 s and 123.3 CPU minutes, and the one on d13d450 (a check and a move of constants in
-benches/stimulus.py, with the same generated walks) the same again in 1583 s and 97.0 CPU minutes.
-The same decks thus took 97 to 147 CPU minutes on this machine, so the 100-minute budget is not held
-with a margin (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
+margin to the limit. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The
+run took 1297 s and 130.6 CPU minutes on 8 cores. The CI runs on fc45536 and 4c77957, with the same
+decks but a longer span of breakpoints after mc_test's strobes, gave the same values in 1040 s and
+107.3 CPU minutes and in 1118 s and 113.9 CPU minutes. All three gave the same 225 figures as the run
+on d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.3
+to 1.6 times as much CPU time in these runs as in that one, so the 100-minute budget is not met as
+measured here (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
 ci_budget). Every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
@@ -115,7 +115,7 @@ current to the fast-range ladder tap through the hold and lift every clamp leg t
 attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the findings in
 the design review ([doc/design_review.rst](doc/design_review.rst)). The Test 2 threshold copy was
 widened after the model showed it 9 to 20 % below Test 1's, which raised the worst TN split of
-mc_test from 19.7 to 25.5 mV. signoff/pending holds only the CI's time (ci_budget) and the bench
+mc_test from 19.7 to 25.5 mV. signoff/pending holds only the CI's CPU time (ci_budget) and the bench
 order that signoff chooses (bench_order).
 
 ## Self-test sequencer
@@ -170,7 +170,7 @@ and `make datasheet_table RUN="..."` its corner table from a whole sign-off run.
 | folder | contents |
 |---|---|
 | analog/ | one block a file, and the top `glacol` |
-| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/), measure.py, the model's block decks and the sequencer's co-simulation wrapper |
+| benches/ | the decks, the junction model, the input walks (stimulus.py, generated stim/), measure.py, the column runner (columns.py), the model's block decks and the sequencer's co-simulation wrapper |
 | rtl/ | the self-test sequencer |
 | tb/ | the sequencer's testbench, behavioural column and reset test |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
