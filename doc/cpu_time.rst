@@ -86,8 +86,8 @@ ran alone for several hundred seconds at the end.
 This machine is a virtual one, and the same work takes a different CPU time from one hour to the
 next. The model bench, whose decks did not change, took 90 s of CPU over its five corners in the CI
 run on d13d450, and 120, 131 and 133 s in the runs on fc45536, 4c77957 and c687ae2, and the flow's
-detailed routing 70, 84, 93 and 113 s. The same mc_read sample alone took 24.1 s at one time and
-22.7 s half an hour later, and eight copies at once took 12 % longer each than one alone. The CPU
+detailed routing 70, 84, 93 and 113 s. The same mc_read sample alone took between 22.7 and 27.0 s of
+CPU in four runs within an hour, and eight copies at once took 12 % longer each than one alone. The CPU
 minutes that .ci/run prints therefore move by half again for the same decks.
 
 CI run times
@@ -207,7 +207,7 @@ same decks but mc_test's longer span of breakpoints took 1040 s and 107.3 CPU mi
 the decks before the column runs and the pacer, ended SIGNOFF PASS for both configurations and caught
 every planted fault. That run took 1583 s and 97.0 CPU minutes, on a faster hour of this machine: the
 model bench took 90 s of CPU there against 120, 131 and 133 s in the three runs here, and the flow's
-detailed routing 70 s against 84, 93 and 113 s, so the same work cost 1.3 to 1.6 times as much CPU
+detailed routing 70 s against 84, 93 and 113 s, so the same work cost 1.2 to 1.6 times as much CPU
 time here. column_full took 1102 s there against 718, 773 and 888 s of CPU here, and column 820 s
 against 670, 730 and 815 s. The wall time is within the aim of 30 minutes, but the 100 CPU minutes are
 exceeded in all three runs, which signoff/pending lists (ci_budget). On a machine with two cores the

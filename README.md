@@ -59,7 +59,7 @@ margin to the limit. Both configurations ended SIGNOFF PASS, and every planted f
 run took 1297 s and 130.6 CPU minutes on 8 cores. The CI runs on fc45536 and 4c77957, with the same
 decks but a longer span of breakpoints after mc_test's strobes, gave the same values in 1040 s and
 107.3 CPU minutes and in 1118 s and 113.9 CPU minutes. All three gave the same 225 figures as the run
-on d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.3
+on d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.2
 to 1.6 times as much CPU time in these runs as in that one, so the 100-minute budget is not met as
 measured here (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
 ci_budget). Every row at every corner is in the datasheet's corner table.
