@@ -54,6 +54,8 @@ class Walk:
         self.pace_lp = False
         self.grid_tests = False
         self.self_test = None
+        # junction states left by the walk's writes, from all P
+        self.written = [0] * 16
         # junctions' initial states and a short's row, for the column runs that start at the self-test
         self.states = None
         self.short_row = None
@@ -101,6 +103,7 @@ class Walk:
     def write(self, row, din):
         rise = self._mode("write", row, din=din)
         self._pulse(rise, HIGH_NS["write"])
+        self.written[row] = din
 
     def test(self, row, which, expect, label=None):
         rise = self._mode(f"test{which}", row)
@@ -293,28 +296,28 @@ def column():
     return walk
 
 
-def short_walk(name, first_row, rows, states, short_row):
-    """A shorted column's run: the junctions start in the states the clean column writes, and the
-    sequencer's self-test follows the same 100 ns of idle that opens the clean walk. Its reads would
-    not be judged, since a short upsets its column's reads, so it makes none."""
-    # low-power range and DIN high, as the clean column leaves them after its writes and reads
-    walk = Walk(name, range_=0)
-    walk._set("din", 1, walk.t)
-    walk.states = list(states)
+def short_walk(name, clean, short_row):
+    """A shorted column's run: the junctions start in the states the clean walk writes, and the
+    sequencer's self-test of the same rows follows the same 100 ns of idle that opens the clean walk,
+    with RANGE and DIN where the clean walk leaves them. Its reads would not be judged, since a short
+    upsets its column's reads, so it makes none."""
+    walk = Walk(name, range_=clean.level["range"])
+    walk._set("din", clean.level["din"], walk.t)
+    walk.states = list(clean.written)
     walk.short_row = short_row
     walk.idle(100)
-    walk.sequencer(first_row, rows)
+    walk.sequencer(clean.self_test["first_row"], clean.self_test["rows"])
     return walk
 
 
 def column_full_short():
-    """The shorted columns of column_full: the pattern, a short on row 9, every row tested."""
-    return short_walk("column_full_short", 0, 16, PATTERN, 9)
+    """The shorted columns of column_full: a short on row 9."""
+    return short_walk("column_full_short", column_full(), 9)
 
 
 def column_short():
-    """The shorted columns of column: row 3 AP as written, a short on row 4, rows 3 and 4 tested."""
-    return short_walk("column_short", 3, 2, [int(row == 3) for row in range(16)], 4)
+    """The shorted columns of column: a short on row 4, one of the two rows tested."""
+    return short_walk("column_short", column(), 4)
 
 
 # Each column bench runs its clean column and two shorted ones side by side (benches/columns.py):
