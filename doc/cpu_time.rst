@@ -79,21 +79,21 @@ Bench order and machine speed
 signoff starts the benches in the order of the locked rows that name them, not in the order
 signoff/glacol.toml lists them (the start times of the run folders were the same in CI runs before
 and after the list was put longest run first). column_full starts after mc_test, 507 to 614 s into
-the run in the three CI runs on the column runs, and its clean run ends the run 80 to 117 s after
+the run in the four CI runs on the column runs, and its clean run ends the run 80 to 117 s after
 the last other bench, which signoff/pending lists (bench_order). Before the column runs, column_full
 ran alone for several hundred seconds at the end.
 
 This machine is a virtual one, and the same work takes a different CPU time from one hour to the
 next. The model bench, whose decks did not change, took 90 s of CPU over its five corners in the CI
-run on d13d450, and 120, 131 and 133 s in the runs on fc45536, 4c77957 and c687ae2, and the flow's
-detailed routing 70, 84, 93 and 113 s. The same mc_read sample alone took between 22.7 and 27.0 s of
+run on d13d450, and 120, 131, 133 and 133 s in the runs on fc45536, 4c77957, c687ae2 and f615a33,
+and the flow's detailed routing 70, 84, 93, 113 and 89 s. The same mc_read sample alone took between 22.7 and 27.0 s of
 CPU in four runs within an hour, and eight copies at once took 12 % longer each than one alone. The CPU
 minutes that .ci/run prints therefore move by half again for the same decks.
 
 CI run times
 ------------
 
-The table gives the run times of the CI run on a clean clone of revision c687ae2, on this machine's
+The table gives the run times of the CI run on a clean clone of revision f615a33, on this machine's
 8 cores with every core busy. For a deck it is the time from the deck to its log in its run folder,
 and for the command benches column, column_full and model the CPU time that they print (cpu_s), with
 their wall time in parentheses. ngspice and the flow run one thread each, but column and
@@ -115,85 +115,85 @@ run of their own, only samples.
      - 2 ns
      - 1e-3
      -
-     - 50 runs, 1706 s
+     - 50 runs, 1624 s
    * - mc_read
      - 0.20 us
      - 1 ns
      - 1e-4
      -
-     - 50 runs, 1458 s
+     - 50 runs, 1473 s
    * - peak (three columns)
      - 1.71 us
      - 1 ns
      - 1e-3
-     - 241 s
-     - 5 runs, 1168 s
+     - 243 s
+     - 5 runs, 1171 s
    * - column_full (three runs, sequencer)
      - 3.91 + 2 x 2.41 us
      - 1 ns
      - 1e-4
-     - 888 s (543 s)
-     - 1 corner, 888 s
+     - 817 s (505 s)
+     - 1 corner, 817 s
    * - column (three runs, sequencer)
      - 0.67 + 2 x 0.45 us
      - 1 ns
      - 1e-4
-     - 162 s (157 s)
-     - 5 corners, 815 s (745 s)
+     - 160 s (156 s)
+     - 5 corners, 796 s (719 s)
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
-     - 37 s
-     - 10 runs, 559 s
+     - 44 s
+     - 10 runs, 576 s
    * - powerup
      - 2.43 us
      - 1 ns
      - 1e-4
-     - 70 s
-     - 5 runs, 335 s
+     - 59 s
+     - 5 runs, 313 s
    * - conveyor_loop
      - .ac, four operating points
      - none
      - 1e-4
-     - 63 s
-     - 5 runs, 266 s
+     - 61 s
+     - 5 runs, 242 s
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
-     - 39 s
-     - 5 runs, 209 s
+     - 47 s
+     - 5 runs, 216 s
    * - flow (OpenROAD, one thread)
      - synthesis to routing, two timing sessions
      -
      -
      -
-     - 1 run, 176 s
+     - 1 run, 151 s
    * - model (seven block decks)
      - .op, .dc and .noise
      - none
      - 1e-4
-     - 29 s (38 s)
+     - 28 s (35 s)
      - 5 runs, 133 s (153 s)
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
      - 10 s
-     - 5 runs, 55 s
+     - 5 runs, 57 s
    * - clamp_loop
      - .ac, two ranges
      - none
      - 1e-4
      - 9 s
-     - 5 runs, 43 s
+     - 5 runs, 39 s
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
-     - 21 s
-     - 1 run, 21 s
+     - 18 s
+     - 1 run, 18 s
    * - sequencer (Icarus bench and reset test)
      -
      -
@@ -201,17 +201,18 @@ run of their own, only samples.
      -
      - 1 run, under 1 s
 
-The whole CI took 1297 s of wall time and 130.6 CPU minutes on c687ae2, as .ci/run printed them. The
-same decks but mc_test's longer span of breakpoints took 1040 s and 107.3 CPU minutes on fc45536 and
-1118 s and 113.9 CPU minutes on 4c77957. Every run gave the same 225 figures as the run on d13d450 of
-the decks before the column runs and the pacer, ended SIGNOFF PASS for both configurations and caught
-every planted fault. That run took 1583 s and 97.0 CPU minutes, on a faster hour of this machine: the
-model bench took 90 s of CPU there against 120, 131 and 133 s in the three runs here, and the flow's
-detailed routing 70 s against 84, 93 and 113 s, so the same work cost 1.2 to 1.6 times as much CPU
-time here. column_full took 1102 s there against 718, 773 and 888 s of CPU here, and column 820 s
-against 670, 730 and 815 s. The wall time is within the aim of 30 minutes, but the 100 CPU minutes are
-exceeded in all three runs, which signoff/pending lists (ci_budget). On a machine with two cores the
-whole CI would take about 65 minutes at this machine's speed in the last run.
+The whole CI took 1232 s of wall time and 126.3 CPU minutes on f615a33, as .ci/run printed them.
+Its generated walks are those of c687ae2, which took 1297 s and 130.6 CPU minutes. The same decks but
+mc_test's longer span of breakpoints took 1040 s and 107.3 CPU minutes on fc45536 and 1118 s and
+113.9 CPU minutes on 4c77957. Every run gave the same 225 figures as the run on d13d450 of the decks
+before the column runs and the pacer, ended SIGNOFF PASS for both configurations and caught every
+planted fault. That run took 1583 s and 97.0 CPU minutes, on a faster hour of this machine: the model
+bench took 90 s of CPU there against 120, 131, 133 and 133 s in the four runs here, and the flow's
+detailed routing 70 s against 84, 93, 113 and 89 s, so the same work cost 1.2 to 1.6 times as much
+CPU time here. column_full took 1102 s there against 718, 773, 888 and 817 s of CPU here, and column
+820 s against 670, 730, 815 and 796 s. The wall time is within the aim of 30 minutes, but the 100 CPU
+minutes are exceeded in all four runs, which signoff/pending lists (ci_budget). On a machine with two
+cores the whole CI would take about 65 minutes at this machine's speed in the last run.
 
 Tried and not kept
 ------------------

@@ -50,17 +50,17 @@ rises at least 40 ns after WLEN and Q is valid when WLEN falls.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision c687ae2
+Every figure below comes from the sign-off run that CI made on a clean clone of revision f615a33
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The
-run took 1297 s and 130.6 CPU minutes on 8 cores. The CI runs on fc45536 and 4c77957, with the same
-decks but a longer span of breakpoints after mc_test's strobes, gave the same values in 1040 s and
-107.3 CPU minutes and in 1118 s and 113.9 CPU minutes. All three gave the same 225 figures as the run
-on d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.2
-to 1.6 times as much CPU time in these runs as in that one, so the 100-minute budget is not met as
+run took 1232 s and 126.3 CPU minutes on 8 cores. The CI runs on c687ae2 (the same walks), 4c77957 and
+fc45536 (a longer span of breakpoints after mc_test's strobes) gave the same values in 1297, 1118 and
+1040 s and 130.6, 113.9 and 107.3 CPU minutes. All four gave the same 225 figures as the run on
+d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.2 to
+1.6 times as much CPU time in these runs as in that one, so the 100-minute budget is not met as
 measured here (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
 ci_budget). Every row at every corner is in the datasheet's corner table.
 
