@@ -5,7 +5,7 @@
 * BL bridge
 * 100 uA P to AP at ss_cold with under 15 mV across it
 xpbl BL WBHB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-* AP to P return and write idle
+* BL low for the reverse current (DIN 0) and in write idle
 xnbl BL WBL VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 
 * SL bridge

@@ -104,7 +104,8 @@ def judge(walk, folder, access=False, margin=False):
         waves = cache[column["file"]]
         rise, sample = check["rise_ns"] * 1e-9, check["sample_ns"] * 1e-9
         q_node = column["q"]
-        supply = value_at(waves, "vdd", sample)
+        supply_node = column.get("supply", "vdd")
+        supply = value_at(waves, supply_node, sample)
         level = value_at(waves, q_node, sample)
         got = int(level > supply / 2)
         wrong = got != check["expect"]
@@ -114,10 +115,12 @@ def judge(walk, folder, access=False, margin=False):
         if wrong:
             problems.append(f"{where}: Q is {got}, expected {check['expect']}")
         if access and check["kind"].startswith("read"):
+            if supply_node != "vdd":
+                raise MeasureError(f"{where}: access is timed from the WLEN of the column on vdd only")
             enable = crossing(waves, "wlen", True, rise - 1e-9, rise + 2e-9)
             if enable is None:
                 raise MeasureError(f"{where}: WLEN does not rise near {check['rise_ns']} ns")
-            edge = crossing(waves, q_node, bool(check["expect"]), enable, sample)
+            edge = crossing(waves, q_node, bool(check["expect"]), enable, sample, supply_node)
             if wrong:
                 continue
             if edge is None:

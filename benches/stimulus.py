@@ -20,6 +20,7 @@ GRID_NS = 0.2      # solver breakpoints over each fast read's strobe window
 TEST_GRID_POINTS = 8   # breakpoints over the first 1.4 ns after a test's strobe, where the latch regenerates
 STROBE_NS_AFTER = {"read_fast": (3.5, 8.5), "read_lp": (15.0, 35.0)}   # SAE 4.5-6.6 and 18-29 ns seen
 PACE_MAX_STEP_NS = 0.3   # largest solver step that a paced strobe window may hold
+PACE_OPERATIONS_MAX_STEP_NS = 1.0   # the same over a walk paced from its start to its end
 
 PINS = ("a0", "a1", "a2", "a3", "wlen", "op0", "op1", "din", "range", "stb")
 
@@ -43,15 +44,16 @@ class Walk:
 
     def __init__(self, name, columns=None, start_ns=5.0, range_=1):
         self.name = name
-        # column name: (waveform file, Q node, instance prefix[, figure])
+        # column name: (waveform file, Q node, instance prefix[, figure[, supply node]])
         self.columns = columns or {"q": ("wave.txt", "q", "xdut")}
-        self.t = start_ns
+        self.start_ns = self.t = start_ns
         self.level = dict.fromkeys(PINS, 0)
         self.level["range"] = range_
         self.points = {pin: [(0.0, self.level[pin])] for pin in PINS}
         self.checks = []
         self.marks = {}
         self.pace_lp = False
+        self.pace_operations = False
         self.grid_tests = False
         self.self_test = None
         # junction states left by the walk's writes, from all P
@@ -59,6 +61,10 @@ class Walk:
         # junctions' initial states and a short's row, for the column runs that start at the self-test
         self.states = None
         self.short_row = None
+        # supply ramps that the walk writes: (source name, node, start ns, ramp ns, bias source or None)
+        self.ramps = []
+        # the walk gives its deck's stop time as the parameter tstop
+        self.sets_stop = False
 
     def _set(self, pin, value, at):
         if self.level[pin] != value:
@@ -182,8 +188,12 @@ class Walk:
         return sorted(times)
 
     def pace_window(self, check):
-        """(start, stop) in ns of the check's paced span, a low-power read's strobe window if pace_lp,
-        else None."""
+        """(start, stop) in ns of the check's paced span: the walk from its start to its end if
+        pace_operations, a low-power read's strobe window if pace_lp, else None."""
+        if self.pace_lp and self.pace_operations:
+            raise ValueError(f"{self.name}: one pacer a walk, over its operations or its low-power strobes")
+        if self.pace_operations:
+            return (round(self.start_ns, 3), round(self.end_ns(), 3))
         if self.pace_lp and check["kind"] == "read_lp":
             start, stop = STROBE_NS_AFTER["read_lp"]
             return (round(check["rise_ns"] + start, 3), round(check["rise_ns"] + stop, 3))
@@ -222,7 +232,10 @@ class Walk:
             # capacitors on sources in quadrature at the deck's pace_mhz hold the solver's
             # truncation-error step near 0.2 ns over each window instead, with no breakpoint and no
             # current into the column. Tests keep their breakpoints (grid_tests): paced instead,
-            # mc_test stopped at fs and flagged good cells at ff_hot and sf.
+            # mc_test stopped at fs and flagged good cells at ff_hot and sf. A walk paced over its
+            # operations (powerup) gets steps under 1 ns from its start to its end from a slower
+            # pacer, as a 1 ns TMAX would give, while the microseconds of supply ramp and wait before
+            # them go in long steps.
             points = ["0 0"]
             for start, stop in paced:
                 points += [f"{start:.3f}n 0", f"{start + EDGE_NS:.3f}n 1", f"{stop:.3f}n 1", f"{stop + EDGE_NS:.3f}n 0"]
@@ -231,6 +244,13 @@ class Walk:
             lines.append("c_pace_sin pace_sin 0 1p")
             lines.append("b_pace_cos pace_cos 0 v = v(pace_on) * cos({2*pi*pace_mhz*1e6}*time)")
             lines.append("c_pace_cos pace_cos 0 1p")
+        for source, node, start, ramp, bias in self.ramps:
+            rise = f"{start:.3f}n 0 {start + ramp:.3f}n" if start > 0 else f"{ramp:.3f}n"
+            lines.append(f"{source} {node} 0 pwl(0 0 {rise} {{vdd}})")
+            if bias is not None:
+                lines.append(f"{bias[0]} {node} {bias[1]} pwl(0 0 {rise} 5u)")
+        if self.sets_stop:
+            lines.append(f".param tstop={self.end_ns() + 2.0:.1f}n")
         if self.states is not None:
             lines.append("* junctions' initial states: the pattern the clean column writes")
             lines.append(".param " + " ".join(f"ap{row}={state}" for row, state in enumerate(self.states)))
@@ -243,13 +263,14 @@ class Walk:
     def expectations(self, flags=()):
         """What the walk's measurement checks; flags names the tests (1, 2) that the run's short must
         flag in every row of the sequencer's walk."""
-        columns = {name: dict(zip(("file", "q", "prefix", "figure"), where)) for name, where in self.columns.items()}
+        columns = {name: dict(zip(("file", "q", "prefix", "figure", "supply"), where))
+                   for name, where in self.columns.items()}
         checks = [dict(check, paced_ns=list(window)) if (window := self.pace_window(check)) else check
                   for check in self.checks]
         walk = {"generated": f"benches/stimulus.py ({self.name})", "columns": columns,
                 "end_ns": round(self.end_ns(), 3), "marks": self.marks, "checks": checks}
         if self.paced_ns():
-            walk["pace_max_step_ns"] = PACE_MAX_STEP_NS
+            walk["pace_max_step_ns"] = PACE_OPERATIONS_MAX_STEP_NS if self.pace_operations else PACE_MAX_STEP_NS
         if self.self_test is not None:
             plan = self.self_test
             window = sum(1 << row for row in range(plan["first_row"], plan["first_row"] + plan["rows"]))
@@ -425,10 +446,28 @@ def peak():
     return walk
 
 
-def powerup():
-    """First read in each range and first test of each kind after the supply ramp; row 2 holds AP."""
-    walk = Walk("powerup", start_ns=2200.0)
+# Power-up cases, each on its own column with its own supply: the 2 us ramp with the bias on from the
+# start, and the 20 ns ramp of a boot from a gated supply, whose bias and pin drivers follow the supply.
+SLOW_RAMP_NS = 2000.0
+SLOW_LEAD_NS = 210.0      # end of the 2 us ramp to the first WLEN rise
+FAST_RAMP_NS = 20.0
+WAKE_NS = 5000.0          # end of the 20 ns ramp to the first WLEN rise, the datasheet's minimum
+POWERUP_COLUMNS = {"q": ("wave.txt", "q", "xdut"),
+                   "q_fast": ("wave.txt", "q_fast", "xfast", "errors", "vdd_fast")}
+
+
+def powerup(wake_ns=WAKE_NS):
+    """First read of each state in each range and first test of each kind after the supply ramps;
+    row 2 holds AP and row 5 P."""
+    first = max(SLOW_RAMP_NS + SLOW_LEAD_NS, FAST_RAMP_NS + wake_ns)
+    walk = Walk("powerup", columns=POWERUP_COLUMNS, start_ns=first - GAP_NS)
+    walk.pace_operations = True
+    walk.sets_stop = True
+    walk.ramps = [("vdd", "vdd", first - SLOW_LEAD_NS - SLOW_RAMP_NS, SLOW_RAMP_NS, None),
+                  ("vdd_fast", "vdd_fast", first - wake_ns - FAST_RAMP_NS, FAST_RAMP_NS, ("ibias_fast", "ib_fast"))]
     walk.read(2, 1, 1)
+    walk.read(5, 1, 0)
+    walk.read(5, 0, 0)
     walk.read(2, 0, 1)
     walk.test(2, 1, 0)
     walk.test(2, 2, 0)

@@ -435,3 +435,28 @@ def test_judge_fails_a_coarse_paced_span(tmp_path):
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="0.600"):
         measure.judge(paced_walk(), tmp_path)
+
+
+def test_each_column_is_judged_against_its_own_supply(tmp_path):
+    # Q of the second column at 0.5 V: 1 against its own 0.8 V supply, 0 against the 1.2 V of vdd
+    write_waves(tmp_path / "wave.txt", {"vdd": lambda t: VDD, "wlen": lambda t: 0.0, "q": lambda t: 0.5,
+                                        "q_fast": lambda t: 0.5, "vdd_fast": lambda t: 0.8})
+    columns = {"q": {"file": "wave.txt", "q": "q", "prefix": "xdut"},
+               "q_fast": {"file": "wave.txt", "q": "q_fast", "prefix": "xfast", "supply": "vdd_fast"}}
+    checks = [read_check(10.0, 21.0, 1, column="q"), read_check(10.0, 21.0, 1, column="q_fast")]
+    figures, _, _, problems = measure.judge(walk(checks, columns), tmp_path)
+    assert figures == {"errors": 1} and problems == ["read at 10.0 (q): Q is 0, expected 1"]
+
+
+def test_column_supply_missing_or_timed_fails(tmp_path):
+    write_waves(tmp_path / "wave.txt", {"vdd": lambda t: VDD, "wlen": lambda t: ramp(t, 10e-9, None, 0, VDD),
+                                        "q_fast": lambda t: ramp(t, 16e-9, None, 0, VDD)})
+    columns = {"q_fast": {"file": "wave.txt", "q": "q_fast", "prefix": "xfast", "supply": "vdd_fast"}}
+    path = _walk_file(tmp_path, [read_check(10.0, 21.0, 1, column="q_fast")], columns)
+    assert measure.main([str(path), "--dir", str(tmp_path)]) == 2
+    write_waves(tmp_path / "wave.txt", {"vdd": lambda t: VDD, "wlen": lambda t: ramp(t, 10e-9, None, 0, VDD),
+                                        "q_fast": lambda t: ramp(t, 16e-9, None, 0, VDD),
+                                        "vdd_fast": lambda t: VDD})
+    assert measure.main([str(path), "--dir", str(tmp_path)]) == 0
+    # the WLEN vector is the column's on vdd, so no access time is taken on another supply
+    assert measure.main([str(path), "--dir", str(tmp_path), "--access"]) == 2

@@ -166,6 +166,10 @@ def stops_ns(deck):
     for line in deck.read_text().splitlines():
         if line.lower().startswith((".tran", "tran ")):
             value = line.split()[2].lower()
+            if value == "{tstop}":
+                # set by the deck's walk
+                walk = (ROOT / "benches" / "stim" / f"{deck.stem}.inc").read_text()
+                value = next(line.split("=")[1] for line in walk.splitlines() if line.startswith(".param tstop="))
             stops.append(float(value[:-1]) * {"n": 1.0, "u": 1e3}[value[-1]])
     if not stops:
         raise AssertionError(f"{deck.name} has no .tran")
@@ -228,7 +232,8 @@ def test_grid_covers_every_fast_read_strobe_and_nothing_else(name):
             assert max(b - a for a, b in zip(inside, inside[1:])) <= stimulus.GRID_NS + 1e-9
 
 
-PACED = {"peak": ("read_lp",), "mc_read": ("read_lp",), "column": ("read_lp",), "column_full": ("read_lp",)}
+PACED = {"peak": ("read_lp",), "mc_read": ("read_lp",), "column": ("read_lp",), "column_full": ("read_lp",),
+         "powerup": ("read_fast", "read_lp", "test1", "test2")}
 
 
 @pytest.mark.parametrize("name", sorted(stimulus.WALKS))
@@ -237,7 +242,9 @@ def test_pacer_covers_each_latch_decision_where_asked(name):
     kinds = PACED.get(name, ())
     expected = set()
     for check in walk.checks:
-        if check["kind"] == "read_lp" and "read_lp" in kinds:
+        if walk.pace_operations:
+            expected.add((walk.start_ns, round(walk.end_ns(), 3)))
+        elif check["kind"] == "read_lp" and "read_lp" in kinds:
             expected.add((round(check["rise_ns"] + 15.0, 3), round(check["rise_ns"] + 35.0, 3)))
     assert walk.paced_ns() == sorted(expected) and bool(expected) == bool(kinds)
     text = walk.spice()
@@ -251,10 +258,26 @@ def test_pacer_covers_each_latch_decision_where_asked(name):
     assert ".param pace_mhz=" in (ROOT / "benches" / f"{deck}.sp").read_text()
     # each paced check carries its span into the expectations, with the walk's bound
     made = walk.expectations()
-    assert made["pace_max_step_ns"] == stimulus.PACE_MAX_STEP_NS
+    bound = stimulus.PACE_OPERATIONS_MAX_STEP_NS if walk.pace_operations else stimulus.PACE_MAX_STEP_NS
+    assert made["pace_max_step_ns"] == bound
     spans = {tuple(check["paced_ns"]) for check in made["checks"] if "paced_ns" in check}
     assert spans == expected
     assert all(check["kind"] in kinds for check in made["checks"] if "paced_ns" in check)
+    assert all("paced_ns" in check for check in made["checks"] if check["kind"] in kinds)
+
+
+def test_operations_pacer_runs_from_the_walk_start_past_every_check():
+    walk = stimulus.powerup()
+    ((start, stop),) = walk.paced_ns()
+    rises, falls = wlen_windows(walk)
+    assert start < rises[0] - stimulus.GAP_NS + 1e-9 and stop > falls[-1]
+    assert start > max(ramp[1] for ramp in supply_ramps(walk).values())
+    assert stop_ns(ROOT / "benches" / "powerup.sp") >= stop
+    both = stimulus.Walk("both")
+    both.pace_lp = both.pace_operations = True
+    both.read(0, 0, 0)
+    with pytest.raises(ValueError):
+        both.paced_ns()
 
 
 def test_pacer_and_grid_are_given_where_the_decisions_are():
@@ -295,3 +318,52 @@ def test_sequencer_start_must_clear_the_reset_clock():
     walk.idle(40)
     with pytest.raises(ValueError):
         walk.sequencer(0, 2)
+
+
+def pwl_points(line):
+    """(times in ns, levels) of a PWL source line."""
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [float(value.removesuffix("n")) for value in points[0::2]], points[1::2]
+
+
+def supply_ramps(walk):
+    """(start, end, end level) of each supply ramp the walk writes, by node."""
+    found = {}
+    for line in walk.spice().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("vdd", "vdd_fast"):
+            times, levels = pwl_points(line)
+            found[fields[1]] = (times[-2], times[-1], levels[-1])
+    return found
+
+
+@pytest.mark.parametrize("wake_ns", [stimulus.WAKE_NS, 1000.0, 4000.0])
+def test_powerup_ramps_end_their_wait_before_the_first_wlen(wake_ns):
+    walk = stimulus.powerup(wake_ns)
+    first = wlen_windows(walk)[0][0]
+    ramps = supply_ramps(walk)
+    assert ramps["vdd"][1] == pytest.approx(first - stimulus.SLOW_LEAD_NS)
+    assert ramps["vdd"][1] - ramps["vdd"][0] == pytest.approx(stimulus.SLOW_RAMP_NS)
+    assert ramps["vdd_fast"][1] == pytest.approx(first - wake_ns)
+    assert ramps["vdd_fast"][1] - ramps["vdd_fast"][0] == pytest.approx(stimulus.FAST_RAMP_NS)
+    assert all(ramp[0] >= 0 and ramp[2] == "{vdd}" for ramp in ramps.values())
+    # the longer case starts its ramp at zero
+    assert min(ramp[0] for ramp in ramps.values()) == pytest.approx(0)
+    # the fast case's bias follows its supply
+    lines = {line.split()[0]: line for line in walk.spice().splitlines() if line.startswith(("vdd_fast ", "ibias_fast "))}
+    assert lines["ibias_fast"].split()[1:3] == ["vdd_fast", "ib_fast"]
+    bias, supply = pwl_points(lines["ibias_fast"]), pwl_points(lines["vdd_fast"])
+    assert bias[0] == supply[0] and bias[1][-1] == "5u" and set(bias[1][:-1]) == {"0"}
+
+
+def test_powerup_walk_first_reads_each_state_in_each_range_then_each_test():
+    walk = stimulus.powerup()
+    got = [(check["column"], check["kind"], check["row"], check["expect"]) for check in walk.checks]
+    order = [("read_fast", 2, 1), ("read_fast", 5, 0), ("read_lp", 5, 0), ("read_lp", 2, 1),
+             ("test1", 2, 0), ("test2", 2, 0)]
+    assert got == [(column, *step) for step in order for column in ("q", "q_fast")]
+    assert [kind for _, _, kind, _ in operations(walk)] == ["read"] * 4 + ["test1", "test2"]
+    columns = walk.expectations()["columns"]
+    assert columns["q"].get("supply", "vdd") == "vdd" and columns["q_fast"]["supply"] == "vdd_fast"
+    deck = (ROOT / "benches" / "powerup.sp").read_text()
+    assert "xfast fa0 fa1 fa2 fa3 fwlen fop0 fop1 fdin frange fstb q_fast ib_fast vdd_fast 0 glacol" in deck

@@ -40,7 +40,7 @@ model (benches/mtj.sp): 10 kOhm P, 20 kOhm AP, 4 % sigma, switching after its cu
 | A[3:0] | row, set up 1 ns before WLEN rises |
 | WLEN | strobe of every operation |
 | OP[1:0] | 00 read, 01 write, 10 Test 1 (I_SL - I_BL), 11 Test 2 (I_BL - I_SL) |
-| DIN | write data, 1 for AP |
+| DIN | write data, 1 for AP (0 does not write P) |
 | RANGE | 1 fast (0.2 V clamp), 0 low power (0.1 V) |
 | STB | test strobe |
 | Q | read data (1 = AP) or test flag (1 = defect) |
