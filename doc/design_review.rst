@@ -448,3 +448,22 @@ except the duplicate reading of each waveform file, which costs under a second a
      - conditions only
      - The shorted walks set DIN high
      - unit test of the walks (RANGE and DIN at the start of each self-test)
+
+Review of the pin table and the start-up
+----------------------------------------
+
+The datasheet's pins and timing were read against the write and powerup benches' runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 no wake-up time
+     - AP reads as P 1 us after a 20 ns supply ramp at ss_cold
+     - wrong data after a boot from a gated supply
+     - 5 us minimum in the datasheet
+     - powerup (20 ns ramp, 5 us wait)

@@ -353,3 +353,20 @@ failed instead of missing model_agreement, and the fault did not count as caught
 higher iteration limit did not help. The BL sweep now ends at 80 uA, twice the most a 1 kOhm ground
 short draws, and the faulted copy then runs through and misses model_agreement by 427 % at ss_cold
 (`signoff sim signoff/glacol.toml model --corner ss_cold` on a copy with the fault applied).
+
+Wrong reads soon after a fast supply ramp
+-----------------------------------------
+
+With VDD stepped from 0 to its level in 20 ns and IBIAS following it, the first reads 1 us later came
+out wrong at ss_cold: the AP row read as P in both ranges. The gate of the bias ladder's feed (vbpf
+in bias) is filtered by a 400 ns RC whose MIM goes to VDD, so a fast supply step carries the gate up
+with VDD and turns the feed off, and the gate then relaxes to VBP over microseconds. At ss_cold the
+fast-range clamp level VR2 is 0.06 V and VBLT 0.09 V 1 us after the ramp, against 0.21 V and 0.43 V
+once settled, and the taps are within 2 % of their levels only after 4.4 us. The 2 us ramp of the
+powerup bench had hidden it, because the filter charges during a slow ramp. The circuit is unchanged.
+The datasheet now gives a minimum of 5 us from VDD and IBIAS valid to the first WLEN rise, and the
+powerup bench reads and tests a second column 5 us after a 20 ns ramp at every corner. With the
+wait at 1 us the bench got those two reads wrong at ss_cold and none elsewhere, and from 1.25 us
+every result was right at every corner (`signoff sim signoff/glacol.toml powerup` at all five corners
+on copies of revision cb46db4 with WAKE_NS in benches/stimulus.py set to 1000 and 1250 ns). The tap
+levels come from a hand run of the fast-ramp column alone with its pins idle for 8 us (schematic).
