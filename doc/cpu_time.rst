@@ -37,6 +37,15 @@ the pacer, column 146 against 167 s and peak 145 against 154 s, with the same fi
 split of 105 mV at ss_cold, as with the breakpoints, and peak gave the same peak currents at all five
 corners (23.56 to 24.02 uA). These are `signoff sim` runs on copies of the tree before and after.
 
+powerup has two columns in one deck, one on a 2 us supply ramp and one on a 20 ns ramp followed by
+the 5 us wait, and both run the same walk at the same times. It steps the ramps and the wait at up to
+10 ns and paces everything from the walk's first mode change to its end with a 50 MHz pacer, which
+held the step under 0.86 ns there at every corner with gear at reltol 1e-4, as the deck's former TMAX
+of 1 ns did. measure.py fails a run whose step there exceeds 1 ns. At ss_cold the 5 us walk took 261 s
+of CPU at TMAX 1 ns unpaced and 167 s paced, with the same results, and its six operations held about
+three quarters of the paced run's 2618 time points (`signoff sim` on copies of the tree, three runs at
+once).
+
 Column runs
 -----------
 
@@ -77,18 +86,17 @@ Bench order and machine speed
 -----------------------------
 
 signoff starts the benches in the order of the locked rows that name them, not in the order
-signoff/glacol.toml lists them (the start times of the run folders were the same in CI runs before
-and after the list was put longest run first). column_full starts after mc_test, 507 to 614 s into
-the run in the four CI runs on the column runs, and its clean run ends the run 80 to 117 s after
-the last other bench, which signoff/pending lists (bench_order). Before the column runs, column_full
-ran alone for several hundred seconds at the end.
+signoff/glacol.toml lists them. The locked rows list column_full first, and in the CI run on 8d22070
+it started with mc_test at the start of the run and ended 517 s into it, while the flow ended the
+sign-off of the rows at 980 s.
 
 This machine is a virtual one, and the same work takes a different CPU time from one hour to the
 next. The model bench, whose decks did not change, took 90 s of CPU over its five corners in the CI
-run on d13d450, and 120, 131, 133 and 133 s in the runs on fc45536, 4c77957, c687ae2 and f615a33,
-and the flow's detailed routing 70, 84, 93, 113 and 89 s. The same mc_read sample alone took between 22.7 and 27.0 s of
-CPU in four runs within an hour, and eight copies at once took 12 % longer each than one alone. The CPU
-minutes that .ci/run prints therefore move by half again for the same decks.
+run on d13d450, and 120, 131, 133, 133 and 117 s in the runs on fc45536, 4c77957, c687ae2, f615a33
+and 8d22070, and the flow's detailed routing 70, 84, 93, 113, 89 and 84 s. The same mc_read sample
+alone took between 22.7 and 27.0 s of CPU in four runs within an hour, and eight copies at once took
+12 % longer each than one alone. The CPU minutes that .ci/run prints therefore move by half again for
+the same decks.
 
 CI run times
 ------------
@@ -115,85 +123,85 @@ run of their own, only samples.
      - 2 ns
      - 1e-3
      -
-     - 50 runs, 1624 s
+     - 50 runs, 1786 s
+   * - peak (three columns)
+     - 1.71 us
+     - 1 ns
+     - 1e-3
+     - 266 s
+     - 5 runs, 1353 s
    * - mc_read
      - 0.20 us
      - 1 ns
      - 1e-4
      -
-     - 50 runs, 1473 s
-   * - peak (three columns)
-     - 1.71 us
-     - 1 ns
-     - 1e-3
-     - 243 s
-     - 5 runs, 1171 s
+     - 50 runs, 1297 s
    * - column_full (three runs, sequencer)
      - 3.91 + 2 x 2.41 us
      - 1 ns
      - 1e-4
-     - 817 s (505 s)
-     - 1 corner, 817 s
+     - 840 s (517 s)
+     - 1 corner, 840 s (517 s)
    * - column (three runs, sequencer)
      - 0.67 + 2 x 0.45 us
      - 1 ns
      - 1e-4
-     - 160 s (156 s)
-     - 5 corners, 796 s (719 s)
+     - 148 s (97 s)
+     - 5 corners, 734 s (473 s)
+   * - powerup (two columns)
+     - 5.32 us
+     - 10 ns, operations paced under 1 ns
+     - 1e-4
+     - 124 s
+     - 5 runs, 613 s
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
-     - 44 s
-     - 10 runs, 576 s
-   * - powerup
-     - 2.43 us
-     - 1 ns
-     - 1e-4
-     - 59 s
-     - 5 runs, 313 s
-   * - conveyor_loop
-     - .ac, four operating points
-     - none
-     - 1e-4
-     - 61 s
-     - 5 runs, 242 s
+     - 33 s
+     - 10 runs, 341 s
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
-     - 47 s
-     - 5 runs, 216 s
+     - 41 s
+     - 5 runs, 179 s
+   * - conveyor_loop
+     - .ac, four operating points
+     - none
+     - 1e-4
+     - 29 s
+     - 5 runs, 145 s
    * - flow (OpenROAD, one thread)
      - synthesis to routing, two timing sessions
      -
      -
      -
-     - 1 run, 151 s
+     - 1 run, 145 s
    * - model (seven block decks)
      - .op, .dc and .noise
      - none
      - 1e-4
-     - 28 s (35 s)
-     - 5 runs, 133 s (153 s)
+     - 24 s (24 s)
+     - 5 runs, 117 s (119 s)
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
-     - 10 s
-     - 5 runs, 57 s
-   * - clamp_loop
-     - .ac, two ranges
-     - none
-     - 1e-4
-     - 9 s
-     - 5 runs, 39 s
+     - 7 s
+     - 5 runs, 38 s
    * - supply
      - 3.6 us
      - 5 ns
      - 1e-3
-     - 18 s
-     - 1 run, 18 s
+     - 14 s
+     - 1 run, 14 s
+   * - clamp_loop
+     - .ac, two ranges
+     - none
+     - 1e-4
+     - 3 s
+     - 5 runs, 13 s
    * - sequencer (Icarus bench and reset test)
      -
      -
@@ -201,18 +209,16 @@ run of their own, only samples.
      -
      - 1 run, under 1 s
 
-The whole CI took 1232 s of wall time and 126.3 CPU minutes on f615a33, as .ci/run printed them.
-Its generated walks are those of c687ae2, which took 1297 s and 130.6 CPU minutes. The same decks but
-mc_test's longer span of breakpoints took 1040 s and 107.3 CPU minutes on fc45536 and 1118 s and
-113.9 CPU minutes on 4c77957. Every run gave the same 225 figures as the run on d13d450 of the decks
-before the column runs and the pacer, ended SIGNOFF PASS for both configurations and caught every
-planted fault. That run took 1583 s and 97.0 CPU minutes, on a faster hour of this machine: the model
-bench took 90 s of CPU there against 120, 131, 133 and 133 s in the four runs here, and the flow's
-detailed routing 70 s against 84, 93, 113 and 89 s, so the same work cost 1.2 to 1.6 times as much
-CPU time here. column_full took 1102 s there against 718, 773, 888 and 817 s of CPU here, and column
-820 s against 670, 730, 815 and 796 s. The wall time is within the aim of 30 minutes, but the 100 CPU
-minutes are exceeded in all four runs, which signoff/pending lists (ci_budget). On a machine with two
-cores the whole CI would take about 65 minutes at this machine's speed in the last run.
+The whole CI took 1129 s of wall time and 125.7 CPU minutes on 8d22070, as .ci/run printed them,
+ended SIGNOFF PASS for both configurations and caught every planted fault. Every row gave the same
+values at every corner as the CI run on f615a33 (1232 s, 126.3 CPU minutes), although powerup now
+runs a second column through a 5 us wait and took 613 against 313 s. The runs on fc45536, 4c77957 and
+c687ae2 of the decks before took 107.3, 113.9 and 130.6 CPU minutes, and the one on d13d450 of the
+decks before the column runs and the pacer 97.0, on a faster hour of this machine. The model bench
+took 90 s of CPU there against 117 s on 8d22070, and the flow's detailed routing 70 against 84 s. The
+wall time is within the aim of 30 minutes, but the 100 CPU minutes are exceeded, which
+signoff/pending lists (ci_budget). On a machine with two cores the whole CI would take about
+63 minutes at this machine's speed in the last run.
 
 Tried and not kept
 ------------------
@@ -224,8 +230,8 @@ All as `signoff sim` or hand runs:
   column had not reached the state of a permanent defect;
 - trtol 20 and 40 for mc_read (a read came out wrong at 20), optran, and node sets of a subset of
   the nodes (only a full set from an earlier run helped);
-- TMAX 5 ns for read_lp (its access times moved by up to 5 ns at 0.9 V) and 10 ns for powerup (the
-  solver gave up at ss_cold in the CI run on 8e2961c);
+- TMAX 5 ns for read_lp (its access times moved by up to 5 ns at 0.9 V) and 10 ns for powerup before
+  its operations were paced (the solver gave up at ss_cold in the CI run on 8e2961c);
 - reltol 1e-4 for peak, which made its reads right but took 224 against 126 s at tt;
 - reltol 1e-3 for column and column_full with breakpoints over the low-power strobes: column took 109
   against 141 s at tt but missed Test 1 of row 3 in the supply-short column at ss_cold, where the short

@@ -61,7 +61,9 @@ Every operation is one WLEN pulse. The address must be set up before WLEN rises 
 high. OP, DIN and RANGE may change only while WLEN is low, and at least 20 ns before it rises, because
 the column sets up the idle state of the new mode in that time (BL, the references and SN held at
 the read levels, or BL and SL at the test levels, or both lines at VSS for a write). Between
-operations WLEN stays low for at least 10 ns.
+operations WLEN stays low for at least 10 ns. After power-up, the first WLEN rise must wait until
+VDD and IBIAS have been valid for the time given in the table below, because an earlier access fails
+at ss_cold.
 
 In a read, SAE comes from the column's own sense timer about 5 ns (fast) or 25 ns (low power) after
 WLEN, and Q changes when the latch decides. In a test, STB fires the latch instead and Q is valid
@@ -91,6 +93,11 @@ they conduct only while WLEN is high, which keeps their 13 uA out of the idle cu
      -
      - ns
      -
+   * - VDD and IBIAS valid to the first WLEN rise
+     - 5
+     -
+     - us
+     - after a 20 ns supply ramp, every corner (powerup, CI sign-off run on revision 8d22070)
    * - Access, fast range, WLEN rise to Q
      -
      - 10
@@ -121,6 +128,15 @@ The maxima are the specification's limits, and the figures at each corner are in
 below. The benches hold WLEN high for 12 ns in a fast read, 42 ns in a low-power read, 20 ns in a
 write and 45 ns in a test from a pulse source, or 50 ns in a test from the sequencer (column and
 column_full), and those are the widths that the figures cover.
+
+The wake-up minimum leaves a margin over the powerup bench, in which every read and test after a
+20 ns supply ramp was right at every corner with the first WLEN rise 1.25 us after the ramp, the
+shortest wait tried in steps of 0.25 us (``signoff sim signoff/glacol.toml powerup`` at the five
+corners on revision cb46db4 with WAKE_NS in benches/stimulus.py set to 1000 and 1250 ns). The time is
+set by the filter on the gate of the bias ladder's feed. A fast supply step lifts that gate with VDD
+and turns the feed off, and the ladder taps settle as the gate relaxes, within 2 % of their levels
+4.4 us after the ramp at ss_cold (a hand run of the bench's fast-ramp column with its pins idle,
+schematic).
 
 The write can only go from P to AP. A P to AP write drives 100 to 125 uA through the junction, while
 the reverse direction reaches only 20.5 uA at ss_cold, 28.5 uA at tt and 36.6 uA at ff_hot against
@@ -169,7 +185,7 @@ the column has been checked only with kit-cell edges and drive on its pins. The 
 the conveyors and the latch are untrimmed.
 
 Reading at 1 MHz at tt, the column draws 26.5 uA in the low-power range (limit 30 uA) and 62.4 uA in
-the fast range, bias current included (CI sign-off run on revision f615a33, schematic column with the
+the fast range, bias current included (CI sign-off run on revision 8d22070, schematic column with the
 extracted read core).
 
 Self-test sequencer
@@ -364,7 +380,7 @@ Drawn read core
 
 The clamp, refmirror and latch are drawn from the kit's PCells and extracted (capacitance only) into
 every column bench. The others are simulated on their schematics with estimated wire loads. In the
-CI sign-off run on revision f615a33 all three were DRC clean and matched by LVS.
+CI sign-off run on revision 8d22070 all three were DRC clean and matched by LVS.
 
 .. list-table::
    :header-rows: 1

@@ -46,23 +46,22 @@ model (benches/mtj.sp): 10 kOhm P, 20 kOhm AP, 4 % sigma, switching after its cu
 | Q | read data (1 = AP) or test flag (1 = defect) |
 
 OP, DIN and RANGE change only while WLEN is low and at least 20 ns before it rises. In a test, STB
-rises at least 40 ns after WLEN and Q is valid when WLEN falls.
+rises at least 40 ns after WLEN and Q is valid when WLEN falls. After power-up, WLEN first rises at
+least 5 us after VDD and IBIAS reach their levels (the datasheet's timing table). The powerup bench
+holds that wait after a 20 ns supply ramp at every corner in the CI run named below.
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision f615a33
+Every figure below comes from the sign-off run that CI made on a clean clone of revision 8d22070
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The
-run took 1232 s and 126.3 CPU minutes on 8 cores. The CI runs on c687ae2 (the same walks), 4c77957 and
-fc45536 (a longer span of breakpoints after mc_test's strobes) gave the same values in 1297, 1118 and
-1040 s and 130.6, 113.9 and 107.3 CPU minutes. All four gave the same 225 figures as the run on
-d13d450 before the column runs and the pacer (1583 s, 97.0 CPU minutes). Unchanged decks took 1.2 to
-1.6 times as much CPU time in these runs as in that one, so the 100-minute budget is not met as
-measured here (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending,
-ci_budget). Every row at every corner is in the datasheet's corner table.
+run took 1129 s and 125.7 CPU minutes on 8 cores, so the 100-minute budget is not met as measured here
+(Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget). Every row
+gave the same values at every corner as the CI run on f615a33 before the powerup bench got its fast
+ramp, and every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
@@ -79,7 +78,7 @@ ci_budget). Every row at every corner is in the datasheet's corner table.
 | pm_clamp_lp | 60 deg | 88.6 deg | ss_cold | 28.6 deg | met |
 | pm_conveyor_bl | 60 deg | 103.8 deg | ff_hot | 43.8 deg | met |
 | pm_conveyor_sl | 60 deg | 78.1 deg | ss_cold | 18.1 deg | met |
-| startup | 0 wrong results | 0 | every corner | | met |
+| startup | 0 wrong results | 0 (2 us ramp, and 20 ns ramp with the 5 us wait) | every corner | | met |
 | model_agreement | 15 % | 0.94 % (model against the column on transistors) | sf | 14.06 % | met |
 | seq_bench | 0 failed checks | 0 (RTL in Icarus) | | | met |
 | seq_reset | 0 unknown outputs | 0 (RTL in Icarus) | | | met |
@@ -115,8 +114,7 @@ current to the fast-range ladder tap through the hold and lift every clamp leg t
 attempts are in Attempts at missed limits ([doc/attempts.rst](doc/attempts.rst)) and the findings in
 the design review ([doc/design_review.rst](doc/design_review.rst)). The Test 2 threshold copy was
 widened after the model showed it 9 to 20 % below Test 1's, which raised the worst TN split of
-mc_test from 19.7 to 25.5 mV. signoff/pending holds only the CI's CPU time (ci_budget) and the bench
-order that signoff chooses (bench_order).
+mc_test from 19.7 to 25.5 mV. signoff/pending holds only the CI's CPU time (ci_budget).
 
 ## Self-test sequencer
 
