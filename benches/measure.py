@@ -120,7 +120,7 @@ def judge(walk, folder, access=False, margin=False):
             enable = crossing(waves, "wlen", True, rise - 1e-9, rise + 2e-9)
             if enable is None:
                 raise MeasureError(f"{where}: WLEN does not rise near {check['rise_ns']} ns")
-            edge = crossing(waves, q_node, bool(check["expect"]), enable, sample, supply_node)
+            edge = crossing(waves, q_node, bool(check["expect"]), enable, sample)
             if wrong:
                 continue
             if edge is None:

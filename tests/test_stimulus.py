@@ -240,12 +240,11 @@ PACED = {"peak": ("read_lp",), "mc_read": ("read_lp",), "column": ("read_lp",), 
 def test_pacer_covers_each_latch_decision_where_asked(name):
     walk = stimulus.WALKS[name]()
     kinds = PACED.get(name, ())
-    expected = set()
-    for check in walk.checks:
-        if walk.pace_operations:
-            expected.add((walk.start_ns, round(walk.end_ns(), 3)))
-        elif check["kind"] == "read_lp" and "read_lp" in kinds:
-            expected.add((round(check["rise_ns"] + 15.0, 3), round(check["rise_ns"] + 35.0, 3)))
+    if walk.pace_operations:
+        expected = {(walk.start_ns, round(walk.end_ns(), 3))}
+    else:
+        expected = {(round(check["rise_ns"] + 15.0, 3), round(check["rise_ns"] + 35.0, 3))
+                    for check in walk.checks if check["kind"] == "read_lp" and "read_lp" in kinds}
     assert walk.paced_ns() == sorted(expected) and bool(expected) == bool(kinds)
     text = walk.spice()
     assert ("c_pace_sin pace_sin 0 1p" in text and "c_pace_cos pace_cos 0 1p" in text) == bool(kinds)
