@@ -86,22 +86,22 @@ Bench order and machine speed
 -----------------------------
 
 signoff starts the benches in the order of the locked rows that name them, not in the order
-signoff/glacol.toml lists them. The locked rows list column_full first, and in the CI run on 8d22070
-it started with mc_test at the start of the run and ended 517 s into it, while the flow ended the
-sign-off of the rows at 980 s.
+signoff/glacol.toml lists them. The locked rows list column_full first, and in the CI run on 6d5b226
+it started with mc_test at the start of the run and ended 484 s into it, while the flow ended the
+sign-off of the rows at 883 s.
 
 This machine is a virtual one, and the same work takes a different CPU time from one hour to the
 next. The model bench, whose decks did not change, took 90 s of CPU over its five corners in the CI
-run on d13d450, and 120, 131, 133, 133 and 117 s in the runs on fc45536, 4c77957, c687ae2, f615a33
-and 8d22070, and the flow's detailed routing 70, 84, 93, 113, 89 and 84 s. The same mc_read sample
-alone took between 22.7 and 27.0 s of CPU in four runs within an hour, and eight copies at once took
-12 % longer each than one alone. The CPU minutes that .ci/run prints therefore move by half again for
-the same decks.
+run on d13d450, and 120, 131, 133, 133, 117 and 125 s in the runs on fc45536, 4c77957, c687ae2,
+f615a33, 8d22070 and 6d5b226, and the flow's detailed routing 70, 84, 93, 113, 89, 84 and 88 s. The
+same mc_read sample alone took between 22.7 and 27.0 s of CPU in four runs within an hour, and eight
+copies at once took 12 % longer each than one alone. The CPU minutes that .ci/run prints therefore
+move by half again for the same decks.
 
 CI run times
 ------------
 
-The table gives the run times of the CI run on a clean clone of revision f615a33, on this machine's
+The table gives the run times of the CI run on a clean clone of revision 6d5b226, on this machine's
 8 cores with every core busy. For a deck it is the time from the deck to its log in its run folder,
 and for the command benches column, column_full and model the CPU time that they print (cpu_s), with
 their wall time in parentheses. ngspice and the flow run one thread each, but column and
@@ -123,73 +123,73 @@ run of their own, only samples.
      - 2 ns
      - 1e-3
      -
-     - 50 runs, 1786 s
+     - 50 runs, 1803 s
    * - peak (three columns)
      - 1.71 us
      - 1 ns
      - 1e-3
-     - 266 s
-     - 5 runs, 1353 s
+     - 205 s
+     - 5 runs, 1044 s
    * - mc_read
      - 0.20 us
      - 1 ns
      - 1e-4
      -
-     - 50 runs, 1297 s
+     - 50 runs, 1166 s
    * - column_full (three runs, sequencer)
      - 3.91 + 2 x 2.41 us
      - 1 ns
      - 1e-4
-     - 840 s (517 s)
-     - 1 corner, 840 s (517 s)
+     - 824 s (484 s)
+     - 1 corner, 824 s (484 s)
    * - column (three runs, sequencer)
      - 0.67 + 2 x 0.45 us
      - 1 ns
      - 1e-4
-     - 148 s (97 s)
-     - 5 corners, 734 s (473 s)
+     - 111 s (80 s)
+     - 5 corners, 552 s (369 s)
    * - powerup (two columns)
      - 5.32 us
      - 10 ns, operations paced under 1 ns
      - 1e-4
-     - 124 s
-     - 5 runs, 613 s
+     - 108 s
+     - 5 runs, 516 s
    * - read_lp (1.2 V and 0.9 V)
      - 2 x 1.28 us
      - 1 ns
      - 1e-4
-     - 33 s
-     - 10 runs, 341 s
+     - 25 s
+     - 10 runs, 290 s
    * - read_fast
      - 1.16 us
      - 1 ns
      - 1e-4
-     - 41 s
-     - 5 runs, 179 s
+     - 26 s
+     - 5 runs, 159 s
    * - conveyor_loop
      - .ac, four operating points
      - none
      - 1e-4
-     - 29 s
-     - 5 runs, 145 s
+     - 23 s
+     - 5 runs, 125 s
    * - flow (OpenROAD, one thread)
      - synthesis to routing, two timing sessions
      -
      -
      -
-     - 1 run, 145 s
+     - 1 run, 147 s
    * - model (seven block decks)
      - .op, .dc and .noise
      - none
      - 1e-4
-     - 24 s (24 s)
-     - 5 runs, 117 s (119 s)
+     - 25 s (26 s)
+     - 5 runs, 125 s (127 s)
    * - write
      - 0.12 us
      - 0.5 ns
      - 1e-3
-     - 7 s
-     - 5 runs, 38 s
+     - 6 s
+     - 5 runs, 37 s
    * - supply
      - 3.6 us
      - 5 ns
@@ -200,8 +200,8 @@ run of their own, only samples.
      - .ac, two ranges
      - none
      - 1e-4
-     - 3 s
-     - 5 runs, 13 s
+     - 2 s
+     - 5 runs, 14 s
    * - sequencer (Icarus bench and reset test)
      -
      -
@@ -209,16 +209,16 @@ run of their own, only samples.
      -
      - 1 run, under 1 s
 
-The whole CI took 1129 s of wall time and 125.7 CPU minutes on 8d22070, as .ci/run printed them,
+The whole CI took 1014 s of wall time and 112.2 CPU minutes on 6d5b226, as .ci/run printed them,
 ended SIGNOFF PASS for both configurations and caught every planted fault. Every row gave the same
-values at every corner as the CI run on f615a33 (1232 s, 126.3 CPU minutes), although powerup now
-runs a second column through a 5 us wait and took 613 against 313 s. The runs on fc45536, 4c77957 and
-c687ae2 of the decks before took 107.3, 113.9 and 130.6 CPU minutes, and the one on d13d450 of the
-decks before the column runs and the pacer 97.0, on a faster hour of this machine. The model bench
-took 90 s of CPU there against 117 s on 8d22070, and the flow's detailed routing 70 against 84 s. The
-wall time is within the aim of 30 minutes, but the 100 CPU minutes are exceeded, which
-signoff/pending lists (ci_budget). On a machine with two cores the whole CI would take about
-63 minutes at this machine's speed in the last run.
+values at every corner as the CI runs on 8d22070 (1129 s, 125.7 CPU minutes) and f615a33 (1232 s,
+126.3 CPU minutes), although powerup now runs a second column through a 5 us wait and took 516 s
+against 313 s on f615a33. The runs on fc45536, 4c77957 and c687ae2 of the decks before took 107.3,
+113.9 and 130.6 CPU minutes, and the one on d13d450 of the decks before the column runs and the pacer
+97.0, on a faster hour of this machine. The model bench took 90 s of CPU there against 125 s on
+6d5b226, and the flow's detailed routing 70 against 88 s. The wall time is within the aim of 30
+minutes, but the 100 CPU minutes are exceeded, which signoff/pending lists (ci_budget). On a machine
+with two cores the whole CI would take about 56 minutes at this machine's speed in the last run.
 
 Tried and not kept
 ------------------

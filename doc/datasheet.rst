@@ -97,7 +97,7 @@ they conduct only while WLEN is high, which keeps their 13 uA out of the idle cu
      - 5
      -
      - us
-     - after a 20 ns supply ramp, every corner (powerup, CI sign-off run on revision 8d22070)
+     - after a 20 ns supply ramp, every corner (powerup, CI sign-off run on revision 6d5b226)
    * - Access, fast range, WLEN rise to Q
      -
      - 10
@@ -185,7 +185,7 @@ the column has been checked only with kit-cell edges and drive on its pins. The 
 the conveyors and the latch are untrimmed.
 
 Reading at 1 MHz at tt, the column draws 26.5 uA in the low-power range (limit 30 uA) and 62.4 uA in
-the fast range, bias current included (CI sign-off run on revision 8d22070, schematic column with the
+the fast range, bias current included (CI sign-off run on revision 6d5b226, schematic column with the
 extracted read core).
 
 Self-test sequencer
@@ -380,7 +380,7 @@ Drawn read core
 
 The clamp, refmirror and latch are drawn from the kit's PCells and extracted (capacitance only) into
 every column bench. The others are simulated on their schematics with estimated wire loads. In the
-CI sign-off run on revision 8d22070 all three were DRC clean and matched by LVS.
+CI sign-off run on revision 6d5b226 all three were DRC clean and matched by LVS.
 
 .. list-table::
    :header-rows: 1

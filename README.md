@@ -52,16 +52,16 @@ holds that wait after a 20 ns supply ramp at every corner in the CI run named be
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of revision 8d22070
+Every figure below comes from the sign-off run that CI made on a clean clone of revision 6d5b226
 (`bash .ci/run`, which calls `signoff run` on signoff/glacol.toml and signoff/readcore.toml) over
 the five corners (tt, ss_cold, ff_hot, sf, fs; ten fixed-seed samples a corner for the mismatch rows).
 The column benches simulate clamp, refmirror and latch as extracted (capacitance) from the drawn
 layout in that run, and every other block on its schematic. The worst corner is given with its
 margin to the limit. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The
-run took 1129 s and 125.7 CPU minutes on 8 cores, so the 100-minute budget is not met as measured here
+run took 1014 s and 112.2 CPU minutes on 8 cores, so the 100-minute budget is not met as measured here
 (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget). Every row
-gave the same values at every corner as the CI run on f615a33 before the powerup bench got its fast
-ramp, and every row at every corner is in the datasheet's corner table.
+gave the same values at every corner as the CI runs on 8d22070 and on f615a33, before the powerup
+bench got its fast ramp, and every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
