@@ -60,8 +60,8 @@ layout in that run, and every other block on its schematic. The worst corner is 
 margin to the limit. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The
 run took 1014 s and 112.2 CPU minutes on 8 cores, so the 100-minute budget is not met as measured here
 (Deck run times, [doc/cpu_time.rst](doc/cpu_time.rst), and signoff/pending, ci_budget). Every row
-gave the same values at every corner as the CI runs on 8d22070 and on f615a33, before the powerup
-bench got its fast ramp, and every row at every corner is in the datasheet's corner table.
+gave the same values at every corner as the CI run on 8d22070 and the one on f615a33 from before the
+powerup bench got its fast ramp, and every row at every corner is in the datasheet's corner table.
 
 | row | limit | worst figure | worst corner | margin | status |
 |---|---|---|---|---|---|
